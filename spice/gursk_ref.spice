@@ -1,0 +1,70 @@
+* gursk reference cell
+.subckt gursk_ref vref vbn vbpr vbp start vdd vss
+
+* Branch A, signal level
+* Seven unit sources give 4.2 uA, which puts the 1.5u/4u diode near 0.5 V of overdrive,
+* so the resistors' mid node clears Mn3's saturation at fs, -40 C.
+xma1 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma2 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma3 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma4 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma5 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma6 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xma7 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmap vref vref pa pa sg13_hv_pmos w=80u l=0.5u ng=8
+xman vref vref vss vss sg13_hv_nmos w=1.5u l=4u
+
+* Branch B, two unit replicas make the Mn3 line
+xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb3 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb4 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb5 vbnr vbnr vss vss sg13_hv_nmos w=12u l=10u
+xmb6 vbnr vbnr vss vss sg13_hv_nmos w=12u l=10u
+
+* Mn3 line filter, about 4 Mohm into 20 pF, bypassed while start is high
+* The line's own kT/C noise is not filtered here. It lies below 2 kHz, where vbpr follows it.
+xmrn1 vbnr vdd rn1 vss sg13_hv_nmos w=0.5u l=100u
+xmrn2 rn1 vdd rn2 vss sg13_hv_nmos w=0.5u l=100u
+xmrn3 rn2 vdd vbn vss sg13_hv_nmos w=0.5u l=100u
+xmsn vbn start vbnr vss sg13_hv_nmos w=2u l=0.5u
+xmcn1 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
+xmcn2 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
+
+* Branch C, eight units copy the Mn3 current back into a PMOS line
+* Every Mp1 in the resistors sits on this line, so noise on vbn moves Mp1 and Mn3 by the
+* same current and leaves the terminals. The cascode on vref holds the Mn3 copies at the
+* resistors' mid level, which keeps DIBL out of the match.
+xmc1 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc2 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc3 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc4 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc5 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc6 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc7 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmc8 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
+xmcc pc vref md vss sg13_hv_nmos w=40u l=1u ng=2
+xmc9 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc10 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc11 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc12 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc13 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc14 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc15 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc16 md vbn vss vss sg13_hv_nmos w=12u l=10u
+
+* Mp1 line filter, bypassed while start is high
+* Its corner must sit well above the Mn3 line's, so that vbpr follows vbn's noise.
+xmrp vbpr vss pc vdd sg13_hv_pmos w=1u l=15u
+xmsp vbpr startb pc vdd sg13_hv_pmos w=2u l=0.5u
+xmcp1 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
+xmcp2 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
+xmcp3 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
+xmip startb start vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmin startb start vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* Wire load estimate, 50 fF on each line, which spans both floating resistors
+cwvbn vbn vss 50f
+cwvbpr vbpr vss 50f
+cwvref vref vss 20f
+.ends gursk_ref

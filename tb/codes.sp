@@ -1,0 +1,76 @@
+* gursk cutoff at each of the eight codes
+.include spice/gursk.spice
+
+* Supply and select pins
+vdd vdd 0 {vdd}
+vs0 s0 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+rs0 s0 sel0 1k
+rs1 s1 sel1 1k
+rs2 s2 sel2 1k
+
+* Source, 1 kohm, and load
+vsig src 0 dc 1.0 ac 1
+rsrc src vin 1k
+xdut vin vout vref sel0 sel1 sel2 vdd 0 gursk
+cload vout 0 2p
+
+.control
+set num_threads=1
+
+* Centre the source on vref
+op
+let vr = v(vref)
+let vsupply = v(vdd)
+alter vsig dc = vr
+
+* Step through the codes
+let fcs = vector(8)
+let code = 0
+repeat 8
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4)
+  alter vs0 dc = bit0*vsupply
+  alter vs1 dc = bit1*vsupply
+  alter vs2 dc = bit2*vsupply
+  ac dec 100 100k 10meg
+  let resp = db(v(vout))
+  meas ac g0 find resp at=100k
+  let rel = resp - g0
+  meas ac fc when rel=-3 fall=1
+  let fcs[code] = fc/1e6
+  let code = code + 1
+end
+
+* Report
+let fc0_mhz = fcs[0]
+let fc1_mhz = fcs[1]
+let fc2_mhz = fcs[2]
+let fc3_mhz = fcs[3]
+let fc4_mhz = fcs[4]
+let fc5_mhz = fcs[5]
+let fc6_mhz = fcs[6]
+let fc7_mhz = fcs[7]
+echo "fc0_mhz = $&fc0_mhz"
+echo "fc1_mhz = $&fc1_mhz"
+echo "fc2_mhz = $&fc2_mhz"
+echo "fc3_mhz = $&fc3_mhz"
+echo "fc4_mhz = $&fc4_mhz"
+echo "fc5_mhz = $&fc5_mhz"
+echo "fc6_mhz = $&fc6_mhz"
+echo "fc7_mhz = $&fc7_mhz"
+let monotonic = 1
+let code = 1
+repeat 7
+  if fcs[code] <= fcs[code - 1]
+    let monotonic = 0
+  end
+  let code = code + 1
+end
+let span = fc7_mhz/fc0_mhz
+echo "monotonic = $&monotonic"
+echo "span = $&span"
+.endc
+.end
