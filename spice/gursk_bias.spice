@@ -16,7 +16,7 @@ xrb vdd nr vss rppd w=1u l=53.2u b=9                      $ 140 kohm, trimmed fo
 * otherwise add a supply term to ln(K).
 xmpc1 pg pcas x1 vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xmpc2 nd pcas x2 vdd sg13_hv_pmos w=40u l=0.5u ng=8
-xmpb pcas pcas vdd vdd sg13_hv_pmos w=1u l=10u            $ strong inversion, leaves 0.6 V on MP1
+xmpb pcas pcas vdd vdd sg13_hv_pmos w=1u l=10u            $ strong inversion, leaves 0.5 V on MP1 and MP2
 xmn3 pcas nd vss vss sg13_hv_nmos w=2u l=10u
 
 * Mirror the core current
@@ -26,7 +26,7 @@ xmn1 pg nd vss vss sg13_hv_nmos w=2u l=10u
 * Start the core from the supply ramp
 * The ramp couples sx high through xcs, and xms lifts nd until the core conducts. The core then
 * discharges sx through xmsd, so the start-up draws nothing once the core runs.
-xcs vdd sx cap_cmim w=12u l=12u                           $ 0.2 pF, 40 times the load on sx
+xcs vdd sx cap_cmim w=12u l=12u                           $ 0.2 pF, about 25 times the rest of sx
 xms vdd sx nd vss sg13_hv_nmos w=0.5u l=1u
 xmsd sx nd vss vss sg13_hv_nmos w=2u l=10u
 
@@ -52,7 +52,7 @@ xmu15 vbr vbr vdd vdd sg13_hv_pmos w=1u l=10u
 xmu16 vbr vbr vdd vdd sg13_hv_pmos w=1u l=10u
 
 * Filter vbp
-* The resistor is a chain of triode PMOS with their gates on vss, about 3 Mohm at tt. With the
+* The resistor is a chain of triode PMOS with their gates on vss, about 4 Mohm at tt. With the
 * 4 pF of unit gates the corner is 2.4 to 3.2 kHz.
 xmr1 vbr vss r1 vdd sg13_hv_pmos w=0.5u l=10u
 xmr2 r1 vss r2 vdd sg13_hv_pmos w=0.5u l=10u
@@ -61,7 +61,7 @@ xmr4 r3 vss r4 vdd sg13_hv_pmos w=0.5u l=10u
 xmr5 r4 vss r5 vdd sg13_hv_pmos w=0.5u l=10u
 xmr6 r5 vss vbp vdd sg13_hv_pmos w=0.5u l=10u
 xmbypass vbp startb vbr vdd sg13_hv_pmos w=0.5u l=0.5u    $ small, to keep its charge off vbp
-xmcf1 vdd vbp vdd vdd sg13_hv_pmos w=100u l=10u ng=10     $ 3.4 pF, inverted at 1.3 V
+xmcf1 vdd vbp vdd vdd sg13_hv_pmos w=100u l=10u ng=10     $ 4.3 pF, inverted at 1.3 V
 xmcf2 vdd vbp vdd vdd sg13_hv_pmos w=100u l=10u ng=10
 
 * Time the release of start
@@ -69,12 +69,12 @@ xmcf2 vdd vbp vdd vdd sg13_hv_pmos w=100u l=10u ng=10
 * xcd is mirrored onto ct and holds it at vss, so the delay counts from the end of the ramp
 * for fast and slow ramps alike. The bleed keeps the diode's decay after the ramp short.
 xmt ct pg vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xct ct vss cap_cmim w=18u l=18u                           $ 0.5 pF, about 5 us of charging at tt
+xct ct vss cap_cmim w=18u l=18u                           $ 0.5 pF, about 4 us of charging at tt
 xmreset ct sx vss vss sg13_hv_nmos w=0.5u l=1u
 xcd vdd rdn cap_cmim w=52u l=52u                          $ 4 pF, holds ct through a 50 us ramp
 xmnd rdn rdn vss vss sg13_hv_nmos w=1u l=2u
 xmnm ct rdn vss vss sg13_hv_nmos w=4u l=2u
-xmbleed1 rdn nd b1 vss sg13_hv_nmos w=0.5u l=10u          $ about 75 nA
+xmbleed1 rdn nd b1 vss sg13_hv_nmos w=0.5u l=10u          $ an eighth of the core current
 xmbleed2 b1 nd vss vss sg13_hv_nmos w=0.5u l=10u
 
 * Drive start

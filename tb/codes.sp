@@ -19,32 +19,41 @@ cload vout 0 2p
 .control
 set num_threads=1
 
-* Centre the source on vref
-op
-let vr = v(vref)
-let vsupply = v(vdd)
-alter vsig dc = vr
-
-* Step through the codes
+* Keep the results in the constant plot
+* Each analysis opens a new plot that hides the vectors of the one before.
+setplot const
 let fcs = vector(8)
 let code = 0
-repeat 8
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4)
-  alter vs0 dc = bit0*vsupply
-  alter vs1 dc = bit1*vsupply
-  alter vs2 dc = bit2*vsupply
+let vsupply = 0
+
+* Centre the source on vref
+op
+let const.vsupply = v(vdd)
+let vr = v(vref)
+alter vsig dc = $&vr
+
+* Step through the codes
+while const.code < 8
+  let bit0 = const.code - 2*floor(const.code/2)
+  let bit1 = floor(const.code/2) - 2*floor(const.code/4)
+  let bit2 = floor(const.code/4)
+  let level0 = bit0*const.vsupply
+  let level1 = bit1*const.vsupply
+  let level2 = bit2*const.vsupply
+  alter vs0 dc = $&level0
+  alter vs1 dc = $&level1
+  alter vs2 dc = $&level2
   ac dec 100 100k 10meg
   let resp = db(v(vout))
   meas ac g0 find resp at=100k
   let rel = resp - g0
   meas ac fc when rel=-3 fall=1
-  let fcs[code] = fc/1e6
-  let code = code + 1
+  let const.fcs[const.code] = fc/1e6
+  let const.code = const.code + 1
 end
 
 * Report
+setplot const
 let fc0_mhz = fcs[0]
 let fc1_mhz = fcs[1]
 let fc2_mhz = fcs[2]
@@ -61,13 +70,15 @@ echo "fc4_mhz = $&fc4_mhz"
 echo "fc5_mhz = $&fc5_mhz"
 echo "fc6_mhz = $&fc6_mhz"
 echo "fc7_mhz = $&fc7_mhz"
+
+* Each code must cut off above the one below it
 let monotonic = 1
-let code = 1
-repeat 7
-  if fcs[code] <= fcs[code - 1]
+let step = 1
+while step < 8
+  if fcs[step] <= fcs[step - 1]
     let monotonic = 0
   end
-  let code = code + 1
+  let step = step + 1
 end
 let span = fc7_mhz/fc0_mhz
 echo "monotonic = $&monotonic"
