@@ -46,7 +46,7 @@ def load_wrdata(path):
 def window_periods(time, period, periods):
     """Return the start and end of the last whole periods in the record."""
     span = time[-1] - time[0]
-    if span < periods * period * (1 - 1e-6):
+    if span < periods * period * (1 - 1e-3):
         raise SpectrumError(f"record spans {span:.4g} s, needs {periods} periods of {period:.4g} s")
     end = time[-1]
     return end - periods * period, end

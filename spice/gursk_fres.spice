@@ -21,11 +21,11 @@ XDA2 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA3 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA4 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA5 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
-XNA1 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNA2 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNA3 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNA4 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNA5 mid vbn vss vss sg13_hv_nmos w=12u l=10u
+XNA1 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA2 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA3 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA4 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA5 mid vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Side A, switched groups
 XPA6 a pgate0 vdd vdd sg13_hv_pmos w=1u l=10u
@@ -42,13 +42,13 @@ XDA9 mid dgate2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA10 mid dgate2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA11 mid dgate2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA12 mid dgate2 a a sg13_hv_pmos w=80u l=0.5u ng=8
-XNA6 mid ngate0 vss vss sg13_hv_nmos w=12u l=10u
-XNA7 mid ngate1 vss vss sg13_hv_nmos w=12u l=10u
-XNA8 mid ngate1 vss vss sg13_hv_nmos w=12u l=10u
-XNA9 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNA10 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNA11 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNA12 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
+XNA6 mid ngate0 vss vss sg13_hv_nmos w=3u l=10u
+XNA7 mid ngate1 vss vss sg13_hv_nmos w=3u l=10u
+XNA8 mid ngate1 vss vss sg13_hv_nmos w=3u l=10u
+XNA9 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNA10 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNA11 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNA12 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
 
 * Side B, always on
 XPB1 b vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -61,11 +61,11 @@ XDB2 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB3 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB4 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB5 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
-XNB1 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNB2 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNB3 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNB4 mid vbn vss vss sg13_hv_nmos w=12u l=10u
-XNB5 mid vbn vss vss sg13_hv_nmos w=12u l=10u
+XNB1 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB2 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB3 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB4 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB5 mid vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Side B, switched groups
 XPB6 b pgate0 vdd vdd sg13_hv_pmos w=1u l=10u
@@ -82,13 +82,13 @@ XDB9 mid dgate2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB10 mid dgate2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB11 mid dgate2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB12 mid dgate2 b b sg13_hv_pmos w=80u l=0.5u ng=8
-XNB6 mid ngate0 vss vss sg13_hv_nmos w=12u l=10u
-XNB7 mid ngate1 vss vss sg13_hv_nmos w=12u l=10u
-XNB8 mid ngate1 vss vss sg13_hv_nmos w=12u l=10u
-XNB9 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNB10 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNB11 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
-XNB12 mid ngate2 vss vss sg13_hv_nmos w=12u l=10u
+XNB6 mid ngate0 vss vss sg13_hv_nmos w=3u l=10u
+XNB7 mid ngate1 vss vss sg13_hv_nmos w=3u l=10u
+XNB8 mid ngate1 vss vss sg13_hv_nmos w=3u l=10u
+XNB9 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNB10 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNB11 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
+XNB12 mid ngate2 vss vss sg13_hv_nmos w=3u l=10u
 
 * Group gate switches, shared by both sides
 * The pass devices are long enough to hold the leakage of an off group into

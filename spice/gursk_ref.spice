@@ -19,14 +19,15 @@ xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb3 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
 xmb4 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
-xmb5 vbnr vbnr vss vss sg13_hv_nmos w=12u l=10u
-xmb6 vbnr vbnr vss vss sg13_hv_nmos w=12u l=10u
+xmb5 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb6 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 
-* Mn3 line filter, about 4 Mohm into 20 pF, bypassed while start is high
-* The line's own kT/C noise is not filtered here. It lies below 2 kHz, where vbpr follows it.
-xmrn1 vbnr vdd rn1 vss sg13_hv_nmos w=0.5u l=100u
-xmrn2 rn1 vdd rn2 vss sg13_hv_nmos w=0.5u l=100u
-xmrn3 rn2 vdd vbn vss sg13_hv_nmos w=0.5u l=100u
+* Mn3 line filter, about 15 Mohm into 20 pF, bypassed while start is high
+* The line's own kT/C noise lies below 1 kHz, where vbpr follows it. The resistor gates sit
+* on pa, not vdd, because their channel capacitance would couple supply ripple onto vbn.
+xmrn1 vbnr pa rn1 vss sg13_hv_nmos w=0.5u l=100u
+xmrn2 rn1 pa rn2 vss sg13_hv_nmos w=0.5u l=100u
+xmrn3 rn2 pa vbn vss sg13_hv_nmos w=0.5u l=100u
 xmsn vbn start vbnr vss sg13_hv_nmos w=2u l=0.5u
 xmcn1 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
 xmcn2 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
@@ -44,14 +45,14 @@ xmc6 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc7 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc8 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmcc pc vref md vss sg13_hv_nmos w=40u l=1u ng=2
-xmc9 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc10 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc11 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc12 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc13 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc14 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc15 md vbn vss vss sg13_hv_nmos w=12u l=10u
-xmc16 md vbn vss vss sg13_hv_nmos w=12u l=10u
+xmc9 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc10 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc11 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc12 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc13 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc14 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc15 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc16 md vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Mp1 line filter, bypassed while start is high
 * Its corner must sit well above the Mn3 line's, so that vbpr follows vbn's noise.

@@ -37,6 +37,9 @@ meas ac gain_db find inout at=10k
 let rel = resp - g0
 meas ac fc when rel=-3 fall=1
 meas ac pk max rel from=10k to=100meg
+meas ac shelf100k find rel at=100k
+let shelf_db = -shelf100k
+echo "shelf_db = $&shelf_db"
 let fc_mhz = fc/1e6
 let peaking_db = pk
 if pk < 0

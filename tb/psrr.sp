@@ -19,6 +19,11 @@ cload vout 0 2p
 .control
 set num_threads=1
 
+* Keep the results in the constant plot
+setplot const
+let signal_gain = 0
+let supply_gain = 0
+
 * Centre the source on vref
 op
 let vr = v(vref)
@@ -26,14 +31,15 @@ alter vsig dc = vr
 
 * Signal gain
 ac lin 1 100k 100k
-let signal_gain = mag(v(vout)/v(vin))
+let const.signal_gain = mag(v(vout)/v(vin))
 
 * Supply gain
 alter @vsig[acmag] = 0
 alter @vdd[acmag] = 1
 ac lin 1 100k 100k
-let supply_gain = mag(v(vout))
+let const.supply_gain = mag(v(vout))
 
+setplot const
 let psrr_db = 20*log10(signal_gain/supply_gain)
 let psrr_out_db = -20*log10(supply_gain)
 echo "psrr_out_db = $&psrr_out_db"

@@ -1,11 +1,11 @@
-* gursk supply current over the eight codes
+* gursk supply current at each of the eight codes
 .include spice/gursk.spice
 
-* Supply ramp, then the codes in turn, 15 us each from 20 us
+* Supply ramp, 2 us, and select pins
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-vs0 s0 0 pwl(0 0 35u 0 35.01u {vdd} 50u {vdd} 50.01u 0 65u 0 65.01u {vdd} 80u {vdd} 80.01u 0 95u 0 95.01u {vdd} 110u {vdd} 110.01u 0 125u 0 125.01u {vdd})
-vs1 s1 0 pwl(0 0 50u 0 50.01u {vdd} 80u {vdd} 80.01u 0 110u 0 110.01u {vdd})
-vs2 s2 0 pwl(0 0 80u 0 80.01u {vdd})
+vs0 s0 0 dc 0 pwl(0 0 2u 0)
+vs1 s1 0 dc 0 pwl(0 0 2u 0)
+vs2 s2 0 dc 0 pwl(0 0 2u 0)
 rs0 s0 sel0 1k
 rs1 s1 sel1 1k
 rs2 s2 sel2 1k
@@ -19,36 +19,45 @@ cload vout 0 2p
 .control
 set num_threads=1
 
+* Keep the results in the constant plot
+setplot const
+let idds = vector(8)
+let code = 0
+let vsupply = 0
+
 * Centre the source on vref
 op
+let const.vsupply = v(vdd)
 let vr = v(vref)
-alter vsig dc = vr
+alter vsig dc = $&vr
 
-* Average the last 7 us of each code
-tran 20n 140u 0 50n
-let idd = -i(vdd)
-meas tran i0 avg idd from=28u to=35u
-meas tran i1 avg idd from=43u to=50u
-meas tran i2 avg idd from=58u to=65u
-meas tran i3 avg idd from=73u to=80u
-meas tran i4 avg idd from=88u to=95u
-meas tran i5 avg idd from=103u to=110u
-meas tran i6 avg idd from=118u to=125u
-meas tran i7 avg idd from=133u to=140u
-let idds = 1e6*vector(8)
-let idds[0] = 1e6*i0
-let idds[1] = 1e6*i1
-let idds[2] = 1e6*i2
-let idds[3] = 1e6*i3
-let idds[4] = 1e6*i4
-let idds[5] = 1e6*i5
-let idds[6] = 1e6*i6
-let idds[7] = 1e6*i7
-let idd_ua = vecmax(idds)
-let idd_min_ua = vecmin(idds)
+* Start each code from power-up and average the supply over 30 to 40 us
+while const.code < 8
+  let bit0 = const.code - 2*floor(const.code/2)
+  let bit1 = floor(const.code/2) - 2*floor(const.code/4)
+  let bit2 = floor(const.code/4)
+  let level0 = bit0*const.vsupply
+  let level1 = bit1*const.vsupply
+  let level2 = bit2*const.vsupply
+  alter @vs0[pwl] = [ 0 0 2u $&level0 ]
+  alter @vs1[pwl] = [ 0 0 2u $&level1 ]
+  alter @vs2[pwl] = [ 0 0 2u $&level2 ]
+  tran 20n 40u 0 50n
+  let idd = -i(vdd)
+  meas tran iavg avg idd from=30u to=40u
+  let const.idds[const.code] = 1e6*iavg
+  let const.code = const.code + 1
+end
+
+* Report
+setplot const
 let idd0_ua = idds[0]
+let idd4_ua = idds[4]
 let idd7_ua = idds[7]
+let idd_min_ua = vecmin(idds)
+let idd_ua = vecmax(idds)
 echo "idd0_ua = $&idd0_ua"
+echo "idd4_ua = $&idd4_ua"
 echo "idd7_ua = $&idd7_ua"
 echo "idd_min_ua = $&idd_min_ua"
 echo "idd_ua = $&idd_ua"
