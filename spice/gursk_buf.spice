@@ -6,10 +6,10 @@
 xmf vss in out out sg13_hv_pmos w=200u l=0.5u ng=10
 
 * Own bias line for the current source
-* The source runs at 0.26 V of overdrive from its own diode, not from vbp, because vbp's 0.6 V overdrive
+* The source runs at about 0.2 V of overdrive from its own diode, not from vbp, because vbp's 0.6 V overdrive
 * would leave it in triode at 3.0 V and 125 C with vout near 2.4 V.
-xmps out vbf vdd vdd sg13_hv_pmos w=120u l=2u ng=6
-xmpd vbd vbd vdd vdd sg13_hv_pmos w=10u l=2u
+xmps out vbf vdd vdd sg13_hv_pmos w=240u l=2u ng=12
+xmpd vbd vbd vdd vdd sg13_hv_pmos w=20u l=2u
 xmnm vbd nd vss vss sg13_hv_nmos w=4u l=4u
 
 * Line filter, about 0.7 Mohm into 5 pF

@@ -12,9 +12,9 @@ xmpb x1 x1 y y sg13_hv_pmos w=67.5u l=1u ng=9
 * Same density as the cell 1 loads, so the 40 uA follows 60/135 of cell 1's current.
 xmpd z z vdd vdd sg13_hv_pmos w=30u l=1u ng=4
 xmpi out x1 z z sg13_hv_pmos w=30u l=1u ng=4
-* Load width sets k' as sqrt(beta ratios), trimmed for 4.15 dB in the filter, where the 1 kohm source
-* and the follower's output resistance need k near 1.61 for a Butterworth Q
-xmnl out out vss vss sg13_hv_nmos w=4.63u l=4u ng=1
+* Load width sets k' as sqrt(beta ratios). It is trimmed to 4.0 dB in the filter at tt, in the middle
+* of the corner spread, because the two NMOS run at different densities and k' moves 4% either way.
+xmnl out out vss vss sg13_hv_nmos w=4.78u l=4u ng=1
 
 * Wire load estimate, 10 fF a net for short runs inside the cell
 cwx1 x1 vss 10f

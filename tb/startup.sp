@@ -37,6 +37,13 @@ meas tran lastf when errf=5m cross=last
 meas tran lasts when errs=5m cross=last
 let settle_fast_us = 1e6*(lastf - 1u)
 let settle_slow_us = 1e6*(lasts - 50u)
+* A copy already inside the band when its ramp ends has settled at zero
+if settle_fast_us < 0
+  let settle_fast_us = 0
+end
+if settle_slow_us < 0
+  let settle_slow_us = 0
+end
 let settle_us = settle_fast_us
 if settle_slow_us > settle_fast_us
   let settle_us = settle_slow_us

@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each entry is a design failure met while the first transistor-level cut of gursk was built,
+with its cause and the fix that went in. Figures are from ``signoff sim`` runs on the
+schematic unless a note says otherwise.
+
+Floating resistor
+-----------------
+
+Mn3 too short
+   With Mn3 at 4u/4u its output conductance (31 nS) took the ladder loss to 1.7% and the
+   Mp1 to Mn3 imbalance to 0.8% at tt. The cause is DIBL, because Mn3 sits near 0.5 V in the
+   resistor but at vbn in the replica. Mn3 was lengthened to l = 10 um, which brought the
+   loss to 0.7% and the imbalance to 0.2%.
+
+Mp2 too narrow for the mid node
+   With Mp2 at 40u/0.5u the gm target was met, but at ss_cold the mid node sat at 0.38 V,
+   0.16 V above Mn3's saturation, and the imbalance was 1.1%. Mp2 was widened to 80u (eight
+   fingers), which drops about 28 mV less, at the cost of a code 4 resistance 3% under
+   15.2 kohm. The bias current was left alone and the capacitors were sized to it.
+
+Mn3 gate line picked up the signal
+   With Mn3 at 12u/10u in weak inversion, the filter's gain fell by 0.35 dB between 3 kHz and
+   300 kHz. The mid nodes swing with the signal, and the Mn3 gate-drain overlap (0.35 pF in
+   all) coupled 1.7% of that swing onto vbn, which reaches the output with a gain of about
+   12.7 gm3/gm2. Mn3 was made 3u/10u, in moderate inversion, which cuts both the overlap and
+   gm3. The remaining droop is 0.1 dB at 100 kHz at tt against the same filter with its lines
+   held by ideal capacitors. The mid node still clears Mn3's saturation by 0.18 V at ss_cold.
+
+Bias and reference lines
+------------------------
+
+vref lower than planned
+   The vref diode at 2u/4u and 4.2 uA gave 1.02 V at tt and 0.96 V at fs and -40 C, against
+   the 1.11 V of the plan's level table, so the mid node missed its 0.15 V margin at that
+   crossing. The diode was narrowed to 1.5u/4u (1.09 V at tt), and the gain stage's input
+   device was scaled with it to keep its density.
+
+Filtered Mn3 line noise
+   The first reference filtered the replica's vbn through a 450 kohm MOS resistor into 5 pF.
+   Its output noise contribution was 127 uV of the 179 uV total at tt. The resistor's own
+   noise settles as kT/C on the line, whatever its value, and vbn reaches the output with a
+   gain of about 6. The resistors' Mp1 gates were moved to a new line, vbpr, made by copying
+   the Mn3 current back into PMOS diodes (branch C of the reference). Any noise on vbn then
+   moves Mp1 and Mn3 by the same current and cancels at the terminals. The cancellation
+   holds below vbpr's own corner, so vbpr's filter was made about ten times faster than
+   vbn's. The reference's contribution fell to 42 uV.
+
+DIBL in the copied line
+   In branch C the Mn3 copies first sat near 1.5 V drain-source against 0.6 V in the
+   resistors, a 2% current error. A cascode with its gate on vref now holds their drains at
+   the resistors' mid level.
+
+Supply ripple on vbn
+   The vbn filter resistors (long NMOS) had their gates on vdd, and their channel capacitance
+   coupled 3% of the supply ripple onto vbn, which set PSRR at 23 dB. Their gates moved to
+   node pa of branch A, which is referred to vss, and PSRR rose to 30 dB.
+
+Bias core and start-up
+----------------------
+
+Early release on a slow ramp
+   The first start timer counted from core start-up, so at ff_hot with a 50 us ramp start
+   fell 13.6 us before the ramp ended and vbp then settled through its filter (81 us). The
+   ramp's displacement current, taken from a 4 pF MIM capacitor, is now mirrored onto the
+   timer capacitor, which holds it at vss while vdd rises.
+
+Slow release after a fast ramp
+   The ramp detector decayed slowly in subthreshold, which pushed the release to 14.3 us at
+   ss_cold. A bleed of one eighth of the core current and a smaller timer capacitor fixed it.
+
+vbp not settled at release
+   With eight units and 18 pF the bypassed vbp slewed at 0.27 V/us and was 0.4% off when
+   start fell. The output diode now has sixteen units and the filter 8.6 pF.
+
+Noise fixes that slowed start-up
+   A wider core and a stacked NMOS mirror lowered vbp's flicker noise but slowed the core's
+   recovery from its start-up overshoot (settle 8 to 11.6 us, release step 0.5%). Both were
+   reverted. The core runs at twice Mp2's density, within 3% of its gm/ID.
+
+Gain stage and follower
+-----------------------
+
+Cell 1 in triode
+   The first cell 1 loads (20u/2u) needed 1.47 V of source-gate voltage each, which left the
+   input device's drain at 0.37 V. The loads were widened to 0.28 V of overdrive.
+
+Slow gain stage
+   With l = 2 um PMOS devices the stage's bandwidth was 5.5 MHz. They were shortened to
+   1 um at the same W/L, which puts the bandwidth above 95 MHz at every corner and keeps k' a
+   ratio of like devices.
+
+Follower bias noise
+   The follower's mirror chain reached the output at 1/gm of the follower and gave 51 uV.
+   An RC filter (0.7 Mohm, 5 pF) on its gate line brought that to 27 uV.
+
+Follower source at the hot, low-supply crossing
+   At ss, 3.0 V and 125 C the follower's source saw 0.48 V at the signal peak, and its gain
+   fell to 0.990. The source and its diode were widened two times (about 0.2 V of overdrive),
+   which holds the gain at 0.993 there.
+
+Filter
+------
+
+Cutoff low with 10 pF capacitors
+   With C1 = C2 = 10 pF the code 4 cutoff was 0.72 MHz at tt. The terminals' n-well, the gain
+   stage's input and the 1 kohm source add to the plan's estimate, and k was low. The
+   capacitors were cut to 6.5 pF each and k raised to 1.61, which puts the cutoff at
+   1.01 MHz.
+
+Measurement scripts
+-------------------
+
+Per-device noise from OSDI models
+   ngspice's per-device noise line for a PSP device does not equal the power sum of its
+   mechanisms and read up to ten times the whole output noise. The noise split uses the
+   per-mechanism lines wherever a device lists them, and its block figures now add up to the
+   listed total.
