@@ -7,6 +7,8 @@ import os
 import re
 import sys
 
+from rundir import run_path
+
 LINE = re.compile(r"^\s*onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
 
 BLOCKS = {
@@ -94,9 +96,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("listing", help="output of 'print all' in the noise2 plot")
     args = parser.parse_args(argv)
-    path = args.listing
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(args.listing)
     try:
         whole, sources = read_totals(path)
         blocks = split(leaf_sources(sources))

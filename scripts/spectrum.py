@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from rundir import run_path
+
 
 class SpectrumError(Exception):
     pass
@@ -103,9 +105,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10, help="whole periods of f0 in the window")
     args = parser.parse_args(argv)
 
-    path = args.data
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(args.data)
     try:
         time, columns = load_wrdata(path)
         if args.mode == "thd":

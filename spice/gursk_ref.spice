@@ -14,13 +14,32 @@ xma7 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmap vref vref pa pa sg13_hv_pmos w=80u l=0.5u ng=8
 xman vref vref vss vss sg13_hv_nmos w=1.5u l=4u
 
-* Branch B, two unit replicas make the Mn3 line
+* Branch B, eight unit replicas make the Mn3 line
+* Eight units slew vbn's 20 pF of gates within about 4 us, before start falls.
 xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
-xmb3 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
-xmb4 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
-xmb5 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb6 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb3 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb4 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb5 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb6 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb7 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb8 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmb9 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb10 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb11 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb12 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb13 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb14 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb15 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb16 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
+xmb17 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb18 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb19 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb20 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb21 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb22 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb23 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb24 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 
 * Mn3 line filter, about 15 Mohm into 20 pF, bypassed while start is high
 * The line's own kT/C noise lies below 1 kHz, where vbpr follows it. The resistor gates sit
