@@ -26,7 +26,9 @@ Mn3 gate line picked up the signal
    all) coupled 1.7% of that swing onto vbn, which reaches the output with a gain of about
    12.7 gm3/gm2. Mn3 was made 3u/10u, in moderate inversion, which cuts both the overlap and
    gm3. The remaining droop is 0.1 dB at 100 kHz at tt against the same filter with its lines
-   held by ideal capacitors. The mid node still clears Mn3's saturation by 0.18 V at ss_cold.
+   held by ideal capacitors. Mn3's saturation voltage is now 0.18 to 0.27 V, above the review's
+   0.15 V rule. The rule's purpose still holds, because with vref raised the mid node clears
+   Mn3's saturation by 0.18 V at ss_cold with the 100 mV signal peak.
 
 Bias and reference lines
 ------------------------
@@ -47,6 +49,12 @@ Filtered Mn3 line noise
    holds below vbpr's own corner, so vbpr's filter was made about ten times faster than
    vbn's. The reference's contribution fell to 42 uV.
 
+   This changes a fix of the design review. In the plan every Mp1 sits on vbp and the Mn3
+   line follows it through the replica. Here the resistors' Mp1 follow the Mn3 line instead,
+   and gursk_ref has one more output (vbpr), which the resistors take on their vbp port. The
+   review's aims for its findings 4 and 5 (equal Mp1 and Mn3 currents, and line noise common
+   to both) are kept with the roles of the two lines swapped.
+
 DIBL in the copied line
    In branch C the Mn3 copies first sat near 1.5 V drain-source against 0.6 V in the
    resistors, a 2% current error. A cascode with its gate on vref now holds their drains at
@@ -55,7 +63,13 @@ DIBL in the copied line
 Supply ripple on vbn
    The vbn filter resistors (long NMOS) had their gates on vdd, and their channel capacitance
    coupled 3% of the supply ripple onto vbn, which set PSRR at 23 dB. Their gates moved to
-   node pa of branch A, which is referred to vss, and PSRR rose to 30 dB.
+   node pa of branch A, which is referred to vss, and PSRR rose to about 29 dB.
+
+Slow Mn3 line at start-up
+   With two replica units in branch B, vbn's 20 pF of gates slewed at 0.06 V/us and was still
+   0.2 V low when start fell at ss_cold, after which it recovered through its 15 Mohm filter.
+   Start-up settling was 38.6 us at ss_cold. Branch B now has eight units, vbn settles within
+   7 us, and start-up settling is 14.4 us there.
 
 Bias core and start-up
 ----------------------
@@ -82,18 +96,25 @@ Noise fixes that slowed start-up
 Gain stage and follower
 -----------------------
 
+Gain spread over corners
+   With k' trimmed to 4.13 dB at tt the filter's gain reached 4.53 dB at ff_hot, over the
+   4.5 dB limit. The two NMOS of the stage run at different densities (the load at k' times
+   the input's overdrive), and the PTAT overdrive moves their gm ratio by about 4% between
+   -40 C and 125 C. The load was trimmed to put tt at 3.99 dB, which leaves 3.62 dB at ss_cold
+   and 4.38 dB at ff_hot.
+
 Cell 1 in triode
    The first cell 1 loads (20u/2u) needed 1.47 V of source-gate voltage each, which left the
    input device's drain at 0.37 V. The loads were widened to 0.28 V of overdrive.
 
 Slow gain stage
    With l = 2 um PMOS devices the stage's bandwidth was 5.5 MHz. They were shortened to
-   1 um at the same W/L, which puts the bandwidth above 95 MHz at every corner and keeps k' a
+   1 um at the same W/L, which puts the bandwidth above 90 MHz at every corner and keeps k' a
    ratio of like devices.
 
 Follower bias noise
    The follower's mirror chain reached the output at 1/gm of the follower and gave 51 uV.
-   An RC filter (0.7 Mohm, 5 pF) on its gate line brought that to 27 uV.
+   An RC filter (0.7 Mohm, 5 pF) on its gate line brought that to about 30 uV.
 
 Follower source at the hot, low-supply crossing
    At ss, 3.0 V and 125 C the follower's source saw 0.48 V at the signal peak, and its gain
@@ -106,11 +127,17 @@ Filter
 Cutoff low with 10 pF capacitors
    With C1 = C2 = 10 pF the code 4 cutoff was 0.72 MHz at tt. The terminals' n-well, the gain
    stage's input and the 1 kohm source add to the plan's estimate, and k was low. The
-   capacitors were cut to 6.5 pF each and k raised to 1.61, which puts the cutoff at
-   1.01 MHz.
+   capacitors were cut to 6.5 pF each, which puts the cutoff at 0.99 MHz at tt.
 
-Measurement scripts
--------------------
+Benches and measurement scripts
+-------------------------------
+
+Supply current across code changes
+   The first supply bench stepped through the codes in one transient and read 582 uA at code 4.
+   Switching a group on shares charge between its gate lines and vbn and vbpr, and the lines
+   take hundreds of microseconds to recover, so the reading caught the filter off its
+   operating point. The bench now starts every code from power-up. The settling after a code
+   change is on the open list.
 
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its

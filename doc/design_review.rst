@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases by hand and with small nodal solutions. A second reading of the plan added three more
 cases. The table keeps each finding with its failing case, its severity, the fix that went into
 the design (or the reason for none) and the run that covers it. Present results are from
-``signoff sim`` runs on the schematic at tt, ss_cold and ff_hot, as listed in the results table
-of the README, unless the entry says otherwise.
+the ``signoff run`` on the schematic at tt, ss_cold and ff_hot that fills the results table of
+the README, unless the entry names a block bench or a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ of the README, unless the entry says otherwise.
      - Follower gm of 1 mS or more at every corner, five always-on units, cutoff designed with
        the source, the follower and the load in the loop.
      - ac and codes rows, follower block bench
-     - Ro 0.70 to 0.77 kohm; span 3.2 to 3.8; met
+     - Ro 0.70 to 0.77 kohm; span 3.1 to 3.8; met
    * - 2
      - Mp2 near moderate inversion leaves the mid node at 0.25 V, Mn3 in triode, 0.6 to 1.4 dB of
        gain lost and HD2 of -16 to -26 dBc.
@@ -42,7 +42,7 @@ of the README, unless the entry says otherwise.
      - Weak-inversion core (PTAT current), long-channel gain cells. The follower's source also
        has its own bias line (case B below).
      - thd row at ss_cold, follower_peak row
-     - THD -49 dBc at ss_cold; follower gain 0.993 at ss, 3.0 V, 125 C
+     - THD -49.5 dBc at ss_cold; follower gain 0.994 at ss, 3.0 V, 125 C
    * - 4
      - Mp1 and Mn3 referred to diodes at other drain voltages differ by 4 to 7% through DIBL,
        which skews R1 and R2 and moves the cutoff by 11%.
@@ -59,13 +59,13 @@ of the README, unless the entry says otherwise.
      - Low-gm Mp1, lines filtered, and every Mp1 on a line that follows the Mn3 line, so line
        noise cancels at the terminals (see the design notes).
      - noise row, with each block's share printed
-     - 133 uV at tt; met
+     - 131 uV at tt; met
    * - 6
      - Line filters slow enough for noise need about 550 us to settle, against 50 us.
      - Breaks start-up
      - A start signal closes a bypass across each filter resistor until the core has settled.
      - startup row, fast and slow ramps
-     - 31 to 39 us; met
+     - 13 to 21 us; met
    * - 7
      - The cutoff budget did not close by its own arithmetic.
      - No margin
@@ -89,7 +89,7 @@ of the README, unless the entry says otherwise.
      - Misses the stretch row
      - Long-channel Mp1; the vbn filter resistors' gates moved off vdd.
      - psrr row (stretch)
-     - 29 to 30 dB; missed, printed
+     - 28.6 to 29.6 dB; missed, printed
    * - A
      - C1 feeds the input straight to vout above a few MHz, where only the follower's output
        resistance holds it. The 4 MHz test tone sits near the notch where the two paths
@@ -105,9 +105,9 @@ of the README, unless the entry says otherwise.
      - Gain error and distortion at a crossing
      - The follower's source runs from its own diode at about 0.2 V of overdrive. With the
        source on vbp the follower's gain at that peak was 0.921 in a hand run; with its own
-       line it is 0.993.
+       line it is 0.994.
      - follower_peak row (125 C, 3.0 V, every process corner)
-     - 0.993 or more; met
+     - 0.994 or more; met
    * - C
      - No planned run judges cutoff and noise on the extracted netlist, so an extraction loss
        larger than the budget's 3% would go unseen.

@@ -34,7 +34,34 @@ SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/gursk.toml` on the schematic (no layout is
+drawn yet), at the three corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives)
+and ff_hot (ff, 3.6 V, 125 C, fast passives). The cutoff and noise rows are held on the extracted
+netlist by the specification, so they stay open until the core is drawn (signoff/pending).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.987 | 0.825 | 1.130 | met on the schematic |
+| Passband gain, code 4 | 3.5 to 4.5 dB | 3.99 | 3.62 | 4.38 | met |
+| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.95 to 4.02 | | | met |
+| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | met |
+| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 131 | | | met on the schematic |
+| THD, 200 mVpp at 100 kHz | -40 dBc at most | -47.2 | -49.5 | -49.4 | met |
+| Codes monotonic | 1 | 1 | 1 | 1 | met |
+| Code span, code 7 over code 0 | 2.0 at least | 3.33 | 3.14 | 3.79 | met |
+| Supply current, largest code | 400 uA at most, tt | 323 | | | met |
+| PSRR at 100 kHz (stretch) | 40 dB at least | 29.3 | 28.6 | 29.6 | missed, gates nothing |
+| 4 MHz rejection from power-up | 15 dB at least | 24.0 | 28.7 | 19.9 | met |
+| 4 MHz rejection from power-up, tt | 20 dB at least | 24.0 | | | met |
+| Step overshoot, code 7 | 10% at most | 1.1 | 0.7 | 1.8 | met |
+| Start-up settling | 50 us at most | 13.2 | 14.4 | 20.8 | met |
+| Model cutoff against transistors | 3% at most | | | | not built, open |
+| Stopband at 10 MHz (project row) | 34 dB at least | 41.9 | 37.4 | 46.0 | met |
+| Stopband at 30 MHz (project row) | 53 dB at least | 28.7 | 27.3 | 29.7 | missed, open |
+| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.994 | 0.994 | 0.995 | met |
+
+The noise bench splits the 131 uV at tt by block: gain stage 95 uV, R2 66 uV, reference 41 uV,
+R1 31 uV, follower 30 uV, bias 17 uV and the 1 kohm source 7 uV.
 
 ## Use
 
