@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 BLOCKS  := bias ref fres gain buf sel
 
-.PHONY: all check sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
+.PHONY: all check plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
 
 all: check
 
@@ -23,6 +23,11 @@ blocks: $(addprefix block-,$(BLOCKS))
 
 $(addprefix block-,$(BLOCKS)): block-%:
 	signoff sim $(CONFIG) $*_block --corner $(CORNER)
+
+# Datasheet curves, tt, schematic
+plots:
+	signoff sim $(CONFIG) plots --corner tt
+	$(PYTHON) scripts/plot_curves.py build/signoff/gursk.sim.plots/spec/plots/tt doc
 
 # Measurement script tests
 test:

@@ -2,6 +2,8 @@
 .subckt gursk_sel sel0 sel1 sel2 en0 en0b en1 en1b en2 en2b vdd vss
 
 * Bit 0
+* Near-minimum hv inverters are enough, because the pins are static and each line drives only
+* the small switch gates of both resistors.
 xp0b en0b sel0 vdd vdd sg13_hv_pmos w=2u l=0.5u
 xn0b en0b sel0 vss vss sg13_hv_nmos w=1u l=0.5u
 xp0 en0 en0b vdd vdd sg13_hv_pmos w=2u l=0.5u
@@ -18,4 +20,12 @@ xp2b en2b sel2 vdd vdd sg13_hv_pmos w=2u l=0.5u
 xn2b en2b sel2 vss vss sg13_hv_nmos w=1u l=0.5u
 xp2 en2 en2b vdd vdd sg13_hv_pmos w=2u l=0.5u
 xn2 en2 en2b vss vss sg13_hv_nmos w=1u l=0.5u
+
+* Wire load estimate, 30 fF a line for the runs to both resistors
+cwe0 en0 vss 30f
+cwe0b en0b vss 30f
+cwe1 en1 vss 30f
+cwe1b en1b vss 30f
+cwe2 en2 vss 30f
+cwe2b en2b vss 30f
 .ends gursk_sel

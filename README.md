@@ -86,6 +86,8 @@ make test
 `make check` runs both, as CI does through `.ci/run`, and prints the open list. While you work
 on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
 `make blocks CORNER=tt` runs the block benches, which print the margins of each block.
+`make plots` redraws the datasheet's curves and needs matplotlib as well
+(`python3 -m pip install matplotlib`).
 
 ## Files
 
@@ -95,5 +97,5 @@ on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
 | tb/ | One ngspice deck a figure of the specification, and tb/blocks/ with the block benches |
 | scripts/ | Spectrum (THD, tone rejection) and noise split, run after the decks |
 | signoff/ | The sign-off configuration, the locked limits and the open list |
-| doc/ | Design review and design notes |
+| doc/ | Datasheet with its curves (made by `make plots`), design review and design notes |
 | tests/ | Tests of the scripts, with their inputs in tests/cases/ |
