@@ -70,10 +70,11 @@ inputs and must be held at full CMOS levels.
      - 1.632
      - 1.942
 
-Note that the settling after a code change is not characterised yet. Switching a group shares
-charge between its gate lines and the two bias lines of the resistors, and the lines recover
-through filters whose time constants reach about 300 us. Treat the output as unsettled for
-that long after a change.
+A code change glitches the output. Switching a group shares charge between its gate lines, the
+resistors' mid nodes and their two bias lines, and the lines recover through their filters.
+From code 3 to code 4 (``signoff sim`` of the codechange bench, schematic) the output swings
+by 0.46 to 0.65 V and is back within 5 mV of its new level after 27 us at tt, 34 us at ss_cold
+and 154 us at ff_hot. Treat the output as invalid for that long after a change.
 
 .. figure:: response.png
 

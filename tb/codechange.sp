@@ -1,0 +1,42 @@
+* gursk settling after a code change from 3 to 4
+.include spice/gursk.spice
+
+* Supply, code 3 until 20 us, then code 4 with 10 ns edges
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vs0 s0 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
+vs1 s1 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
+vs2 s2 0 dc 0 pwl(0 0 20u 0 20.01u {vdd})
+rs0 s0 sel0 1k
+rs1 s1 sel1 1k
+rs2 s2 sel2 1k
+
+* Source, 1 kohm, and load
+vsig src 0 dc 1.0
+rsrc src vin 1k
+xdut vin vout vref sel0 sel1 sel2 vdd 0 gursk
+cload vout 0 2p
+
+.control
+set num_threads=1
+
+* Centre the source on vref
+op
+let vr = v(vref)
+alter vsig dc = vr
+
+* Settle is the last time vout is 5 mV off its level at the end
+tran 20n 1.5m 0 200n
+meas tran vbefore avg v(vout) from=15u to=20u
+meas tran vfinal avg v(vout) from=1.45m to=1.5m
+let err = abs(v(vout) - vfinal)
+meas tran last when err=5m cross=last
+meas tran vpeak max v(vout) from=20u to=1.5m
+meas tran vlow min v(vout) from=20u to=1.5m
+let settle_code_us = 1e6*(last - 20u)
+let excursion_mv = 1000*(vpeak - vlow)
+let level_shift_mv = 1000*(vfinal - vbefore)
+echo "excursion_mv = $&excursion_mv"
+echo "level_shift_mv = $&level_shift_mv"
+echo "settle_code_us = $&settle_code_us"
+.endc
+.end

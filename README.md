@@ -94,7 +94,7 @@ on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
-| tb/ | One ngspice deck a figure of the specification, and tb/blocks/ with the block benches |
+| tb/ | One ngspice deck a figure of the specification, a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
 | scripts/ | Spectrum (THD, tone rejection) and noise split, run after the decks |
 | signoff/ | The sign-off configuration, the locked limits and the open list |
 | doc/ | Datasheet with its curves (made by `make plots`), design review and design notes |
