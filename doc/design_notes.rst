@@ -37,7 +37,9 @@ vref lower than planned
    The vref diode at 2u/4u and 4.2 uA gave 1.02 V at tt and 0.96 V at fs and -40 C, against
    the 1.11 V of the plan's level table, so the mid node missed its 0.15 V margin at that
    crossing. The diode was narrowed to 1.5u/4u (1.09 V at tt), and the gain stage's input
-   device was scaled with it to keep its density.
+   device was scaled with it to keep its density. With Mn3 later moved to moderate inversion
+   (see above), a hand run of the resistor bench at fs, 3.0 V and -40 C still leaves only
+   0.128 V of margin, so that crossing stays on the open list.
 
 Filtered Mn3 line noise
    The first reference filtered the replica's vbn through a 450 kohm MOS resistor into 5 pF.

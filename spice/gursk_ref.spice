@@ -2,8 +2,8 @@
 .subckt gursk_ref vref vbn vbpr vbp start vdd vss
 
 * Branch A, signal level
-* Seven unit sources give 4.2 uA, which puts the 1.5u/4u diode near 0.5 V of overdrive,
-* so the resistors' mid node clears Mn3's saturation at fs, -40 C.
+* Seven unit sources give 4.2 uA, which puts the 1.5u/4u diode near 0.5 V of overdrive and
+* lifts the resistors' mid node clear of Mn3's saturation at ss_cold.
 xma1 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xma2 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xma3 pa vbp vdd vdd sg13_hv_pmos w=1u l=10u
