@@ -2,11 +2,13 @@
 
 .subckt gursk_fres a b vbp vbn en0 en0b en1 en1b en2 en2b vdd vss
 
-* Mp1 (XP) is the shared unit current source on vbp.
+* Mp1 (XP) is the unit current source on the vbp port, which the top level
+* ties to the reference's vbpr line.
 * Mp2 (XD) at w 80u l 0.5u runs deep in weak inversion (gm/ID 25 /V at
 * 0.6 uA) for the lowest source-gate drop, which keeps mid clear of Mn3 at
-* -40 C. Mn3 (XN) at w 12u l 10u holds its saturation voltage under 0.15 V,
-* and its low gds keeps the ladder loss and the replica imbalance under 1%.
+* -40 C. Mn3 (XN) at w 3u l 10u runs in moderate inversion, so its gate
+* overlap and gm couple little of mid's signal and of vbn's noise into the
+* ladder, and its low gds keeps the ladder loss and the imbalance under 1%.
 * Units 1 to 5 of each side are always on. Unit 6 is group 0, units 7 and 8
 * group 1, units 9 to 12 group 2.
 

@@ -41,6 +41,7 @@ meas ac shelf100k find rel at=100k
 let shelf_db = -shelf100k
 echo "shelf_db = $&shelf_db"
 let fc_mhz = fc/1e6
+* A response that never rises above its 10 kHz gain has no peaking
 let peaking_db = pk
 if pk < 0
   let peaking_db = 0
