@@ -70,6 +70,10 @@ inputs and must be held at full CMOS levels.
      - 1.632
      - 1.942
 
+The codes bench takes each cutoff 3 dB below the gain at 100 kHz, while the ac bench in the
+table further down takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 1.008 MHz
+here and 0.987 MHz there at tt, and the difference is the passband droop.
+
 A code change glitches the output. Switching a group shares charge between its gate lines, the
 resistors' mid nodes and their two bias lines, and the lines recover through their filters.
 From code 3 to code 4 (``signoff sim`` of the codechange bench, schematic) the output swings
@@ -164,5 +168,5 @@ The corners are tt (3.3 V, 27 C), ss_cold (slow MOS and passives, 3.0 V, -40 C) 
 
 .. figure:: noise.png
 
-   Output noise density at code 4. Below 1 kHz it is flicker noise of the gain stage and the
-   bias lines.
+   Output noise density at code 4. Below about 1 kHz the density rises as 1/f, so flicker
+   noise dominates there.

@@ -58,9 +58,10 @@ Filtered Mn3 line noise
    to both) are kept with the roles of the two lines swapped.
 
 DIBL in the copied line
-   In branch C the Mn3 copies first sat near 1.5 V drain-source against 0.6 V in the
-   resistors, a 2% current error. A cascode with its gate on vref now holds their drains at
-   the resistors' mid level.
+   Without a cascode, the Mn3 copies in branch C would sit near 1.5 V drain-source against
+   0.6 V in the resistors, a current error of about 2% by hand estimate from Mn3's gds. A
+   cascode with its gate on vref holds their drains at the resistors' mid level, and the
+   reference bench reads an imbalance of 0.35% at tt.
 
 Supply ripple on vbn
    The vbn filter resistors (long NMOS) had their gates on vdd, and their channel capacitance
@@ -68,9 +69,10 @@ Supply ripple on vbn
    node pa of branch A, which is referred to vss, and PSRR rose to about 29 dB.
 
 Slow Mn3 line at start-up
-   With two replica units in branch B, vbn's 20 pF of gates slewed at 0.06 V/us and was still
-   0.2 V low when start fell at ss_cold, after which it recovered through its 15 Mohm filter.
-   Start-up settling was 38.6 us at ss_cold. Branch B now has eight units, vbn settles within
+   With two replica units in branch B, vbn's 20 pF of gates slewed at about 0.06 V/us. In the
+   reference bench at tt vbn was still 0.2 V low when the bench's start pulse fell at 10 us,
+   after which it recovers only through its slow filter. Start-up settling of the whole filter
+   was 38.6 us at ss_cold. Branch B now has eight units, vbn settles within
    7 us, and start-up settling is 14.4 us there.
 
 Bias core and start-up
@@ -143,6 +145,6 @@ Supply current across code changes
 
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its
-   mechanisms and read up to ten times the whole output noise. The noise split uses the
+   mechanisms and read more than ten times the whole output noise. The noise split uses the
    per-mechanism lines wherever a device lists them, and its block figures now add up to the
    listed total.

@@ -95,7 +95,8 @@ the README, unless the entry names a block bench or a hand run.
        resistance holds it. The 4 MHz test tone sits near the notch where the two paths
        cancel, so it reads well, while 30 MHz is about 30 dB short of a second-order roll-off.
      - Weak anti-alias stopband
-     - Still open. A follower ten times stronger does not fit the 400 uA supply limit.
+     - Still open. By hand estimate, a follower ten times stronger does not fit the 400 uA
+       supply limit.
        Stopband rows at 10 and 30 MHz were added at every corner.
      - stopband_10mhz and stopband_30mhz rows
      - 37 to 46 dB at 10 MHz (met); 27 to 30 dB at 30 MHz (missed, listed)

@@ -2,7 +2,8 @@
 .subckt gursk_buf in out vbp vdd vss
 
 * Follower, n-well on its source
-* 1.1 mS at 115 uA in moderate inversion; the short channel costs little, as gds sees only the source.
+* About 1.4 mS (0.72 kohm out at tt) at 115 uA in moderate inversion. The short channel costs little,
+* because gds sees only the source.
 xmf vss in out out sg13_hv_pmos w=200u l=0.5u ng=10
 
 * Own bias line for the current source
@@ -12,7 +13,7 @@ xmps out vbf vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 xmpd vbd vbd vdd vdd sg13_hv_pmos w=20u l=2u
 xmnm vbd nd vss vss sg13_hv_nmos w=4u l=4u
 
-* Line filter, about 0.7 Mohm into 5 pF
+* Line filter, estimated at 0.7 Mohm into 5 pF
 * The mirror chain's noise reaches vout at 1/gm of the follower, unfiltered by the loop.
 xmrf vbf vss vbd vdd sg13_hv_pmos w=1u l=30u
 xmcf vdd vbf vdd vdd sg13_hv_pmos w=40u l=25u ng=4

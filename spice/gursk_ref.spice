@@ -15,7 +15,7 @@ xmap vref vref pa pa sg13_hv_pmos w=80u l=0.5u ng=8
 xman vref vref vss vss sg13_hv_nmos w=1.5u l=4u
 
 * Branch B, eight unit replicas make the Mn3 line
-* Eight units slew vbn's 20 pF of gates within about 4 us, before start falls.
+* Eight units settle vbn's 20 pF of gates within 7 us of the ramp at ss_cold in the block bench.
 xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb3 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -41,8 +41,8 @@ xmb22 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 xmb23 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 xmb24 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 
-* Mn3 line filter, about 15 Mohm into 20 pF, bypassed while start is high
-* The line's own kT/C noise lies below 1 kHz, where vbpr follows it. The resistor gates sit
+* Mn3 line filter, estimated at 15 Mohm into 20 pF, bypassed while start is high
+* The line's own kT/C noise then lies below about 1 kHz, where vbpr follows it. The resistor gates sit
 * on pa, not vdd, because their channel capacitance would couple supply ripple onto vbn.
 xmrn1 vbnr pa rn1 vss sg13_hv_nmos w=0.5u l=100u
 xmrn2 rn1 pa rn2 vss sg13_hv_nmos w=0.5u l=100u
