@@ -30,6 +30,7 @@ echo "offset_mv = $&offset_mv"
 
 * Response from the source
 ac dec 100 1k 100meg
+wrdata ac_resp.txt v(vout)
 let resp = db(v(vout))
 let inout = db(v(vout)/v(vin))
 meas ac g0 find resp at=10k

@@ -1,4 +1,4 @@
-* gursk cutoff at each of the eight codes
+* gursk cutoff and response at each of the eight codes
 .include spice/gursk.spice
 
 * Supply and select pins
@@ -43,7 +43,9 @@ while const.code < 8
   alter vs0 dc = $&level0
   alter vs1 dc = $&level1
   alter vs2 dc = $&level2
-  ac dec 100 100k 10meg
+  ac dec 100 10k 10meg
+  set response = "codes_resp{$&const.code}.txt"
+  wrdata $response v(vout)
   let resp = db(v(vout))
   meas ac g0 find resp at=100k
   let rel = resp - g0
