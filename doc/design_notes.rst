@@ -92,6 +92,16 @@ vbp not settled at release
    With eight units and 18 pF the bypassed vbp slewed at 0.27 V/us and was 0.4% off when
    start fell. The output diode now has sixteen units and the filter 8.6 pF.
 
+Slow Mp1 line after release at 3.0 V and 125 C
+   At ss, 3.0 V and 125 C with fast passives the filter took 85 to 104 us to settle after a
+   1 us ramp. Start fell at 7.5 us, while vbpr was still 50 mV above its level, and the line's
+   filter resistor (a PMOS with its gate on vss) then had its n-well on vdd. The body effect
+   raised it to about 8 Mohm, so vbpr crept back with a time constant near 60 us and pulled n2
+   off vin through the Mp1 to Mn3 imbalance. The resistor's well moved to its own source (pc),
+   and the start timer capacitor was doubled to 1 pF, which releases start later. Hand runs of
+   the start-up bench then gave 28.7 us at that corner and 12.7 to 15.5 us at tt, ss_cold and
+   ff_hot.
+
 Noise fixes that slowed start-up
    A wider core and a stacked NMOS mirror lowered vbp's flicker noise but slowed the core's
    recovery from its start-up overshoot (settle 8 to 11.6 us, release step 0.5%). Both were
@@ -115,6 +125,25 @@ Slow gain stage
    With l = 2 um PMOS devices the stage's bandwidth was 5.5 MHz. They were shortened to
    1 um at the same W/L, which puts the bandwidth above 90 MHz at every corner and keeps k' a
    ratio of like devices.
+
+Cell 2 input in triode at 3.0 V and 125 C
+   With the PMOS of both cells at 67.5u/1u and 30u/1u, the filter's passband gain at ss, 3.0 V
+   and 125 C was 3.40 dB with slow passives and -1.6 dB with fast ones, and THD was -20 and
+   -13 dBc. The PTAT bias grows every overdrive with temperature, and the stage's output sits at
+   Vtn + k'(vref - Vtn), so cell 2's input had 0.35 V and 0.23 V of drain-source voltage against
+   0.30 V and 0.33 V of saturation voltage. All four PMOS were made six times wider (405u and
+   180u), which puts them in moderate inversion at about 0.8 V source-gate voltage and lifts
+   node z. A hand run at ss, 3.0 V, 125 C with fast passives then gave THD of 0.18% (-55 dBc),
+   against 3.5% with the PMOS only three times wider. The wider loads add about 11 uV to the
+   output noise at tt (150 uV in a hand run).
+
+Gain moving with temperature
+   With the stage's PMOS widened, k' still rose from 1.55 at ss_cold to 1.68 at ff_hot in hand
+   runs, and the passband gain spanned 3.65 to 4.41 dB over the five corners. The input NMOS at
+   l = 4 um nears moderate inversion at -40 C (0.3 V of overdrive), which lowers its gm/ID against
+   the load's. At l = 1 um the input's velocity saturation grows with the overdrive and offsets
+   that trend, and the gain spans 3.85 to 4.12 dB. The load was widened to 5.45 um to centre tt
+   at 4.0 dB.
 
 Follower bias noise
    The follower's mirror chain reached the output at 1/gm of the follower and gave 51 uV.
