@@ -1,5 +1,7 @@
 * gursk reference block bench
 .include spice/gursk_ref.spice
+.include spice/gursk_fres.spice
+.include spice/gursk_sel.spice
 
 * Supply ramp and a bench start pulse, 10 us
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -11,9 +13,21 @@ xbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=10u
 cbp vbp vdd 4p
 
 xdut vref vbn vbpr vbp start vdd 0 gursk_ref
-* Gates of the 48 Mp1 and 96 Mn3 units in the two resistors
-cgp vbpr vdd 1.6p
-cgn vbn 0 15p
+
+* Both resistors load the lines, terminals held at vref
+* The transient runs at code 4, so sel2 follows the supply ramp.
+vs0 s0 0 dc 0
+vs1 s1 0 dc 0
+vs2 s2 0 dc 0 pwl(0 0 1u {vdd})
+rs0 s0 sel0 1k
+rs1 s1 sel1 1k
+rs2 s2 sel2 1k
+xsel sel0 sel1 sel2 en0 en0b en1 en1b en2 en2b vdd 0 gursk_sel
+xr1 vin n1 vbpr vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
+xr2 n1 n2 vbpr vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
+bvin vin 0 v=v(vref)
+bn1 n1 0 v=v(vref)
+bn2 n2 0 v=v(vref)
 
 * Unit Mp1 on vbpr against a unit Mn3 on vbn, drains at the resistors' levels
 xp1 pd vbpr vdd vdd sg13_hv_pmos w=1u l=10u
@@ -39,17 +53,129 @@ echo "vbn_v = $&vbn_v"
 echo "imbalance_pct = $&imbalance_pct"
 echo "idd_ua = $&idd_ua"
 
-* Line noise on vbn, 10 Hz to 10 MHz
+* Keep the unit errors in the constant plot
+setplot const
+let supply = 0
+let code = 0
+let mn3_error = vector(8)
+let mp1_error = vector(8)
+let vbn_code = vector(8)
+let current = vector(48)
+setplot op1
+let const.supply = v(vdd)
+
+* List the units, twelve a side, resistor R1 then R2
+set mn3_units = ( )
+set mn3_units = ( $mn3_units @n.xr1.xna1.nsg13_hv_nmos[ids] @n.xr1.xna2.nsg13_hv_nmos[ids] @n.xr1.xna3.nsg13_hv_nmos[ids] @n.xr1.xna4.nsg13_hv_nmos[ids] @n.xr1.xna5.nsg13_hv_nmos[ids] @n.xr1.xna6.nsg13_hv_nmos[ids] @n.xr1.xna7.nsg13_hv_nmos[ids] @n.xr1.xna8.nsg13_hv_nmos[ids] @n.xr1.xna9.nsg13_hv_nmos[ids] @n.xr1.xna10.nsg13_hv_nmos[ids] @n.xr1.xna11.nsg13_hv_nmos[ids] @n.xr1.xna12.nsg13_hv_nmos[ids] )
+set mn3_units = ( $mn3_units @n.xr1.xnb1.nsg13_hv_nmos[ids] @n.xr1.xnb2.nsg13_hv_nmos[ids] @n.xr1.xnb3.nsg13_hv_nmos[ids] @n.xr1.xnb4.nsg13_hv_nmos[ids] @n.xr1.xnb5.nsg13_hv_nmos[ids] @n.xr1.xnb6.nsg13_hv_nmos[ids] @n.xr1.xnb7.nsg13_hv_nmos[ids] @n.xr1.xnb8.nsg13_hv_nmos[ids] @n.xr1.xnb9.nsg13_hv_nmos[ids] @n.xr1.xnb10.nsg13_hv_nmos[ids] @n.xr1.xnb11.nsg13_hv_nmos[ids] @n.xr1.xnb12.nsg13_hv_nmos[ids] )
+set mn3_units = ( $mn3_units @n.xr2.xna1.nsg13_hv_nmos[ids] @n.xr2.xna2.nsg13_hv_nmos[ids] @n.xr2.xna3.nsg13_hv_nmos[ids] @n.xr2.xna4.nsg13_hv_nmos[ids] @n.xr2.xna5.nsg13_hv_nmos[ids] @n.xr2.xna6.nsg13_hv_nmos[ids] @n.xr2.xna7.nsg13_hv_nmos[ids] @n.xr2.xna8.nsg13_hv_nmos[ids] @n.xr2.xna9.nsg13_hv_nmos[ids] @n.xr2.xna10.nsg13_hv_nmos[ids] @n.xr2.xna11.nsg13_hv_nmos[ids] @n.xr2.xna12.nsg13_hv_nmos[ids] )
+set mn3_units = ( $mn3_units @n.xr2.xnb1.nsg13_hv_nmos[ids] @n.xr2.xnb2.nsg13_hv_nmos[ids] @n.xr2.xnb3.nsg13_hv_nmos[ids] @n.xr2.xnb4.nsg13_hv_nmos[ids] @n.xr2.xnb5.nsg13_hv_nmos[ids] @n.xr2.xnb6.nsg13_hv_nmos[ids] @n.xr2.xnb7.nsg13_hv_nmos[ids] @n.xr2.xnb8.nsg13_hv_nmos[ids] @n.xr2.xnb9.nsg13_hv_nmos[ids] @n.xr2.xnb10.nsg13_hv_nmos[ids] @n.xr2.xnb11.nsg13_hv_nmos[ids] @n.xr2.xnb12.nsg13_hv_nmos[ids] )
+set mp1_units = ( )
+set mp1_units = ( $mp1_units @n.xr1.xpa1.nsg13_hv_pmos[ids] @n.xr1.xpa2.nsg13_hv_pmos[ids] @n.xr1.xpa3.nsg13_hv_pmos[ids] @n.xr1.xpa4.nsg13_hv_pmos[ids] @n.xr1.xpa5.nsg13_hv_pmos[ids] @n.xr1.xpa6.nsg13_hv_pmos[ids] @n.xr1.xpa7.nsg13_hv_pmos[ids] @n.xr1.xpa8.nsg13_hv_pmos[ids] @n.xr1.xpa9.nsg13_hv_pmos[ids] @n.xr1.xpa10.nsg13_hv_pmos[ids] @n.xr1.xpa11.nsg13_hv_pmos[ids] @n.xr1.xpa12.nsg13_hv_pmos[ids] )
+set mp1_units = ( $mp1_units @n.xr1.xpb1.nsg13_hv_pmos[ids] @n.xr1.xpb2.nsg13_hv_pmos[ids] @n.xr1.xpb3.nsg13_hv_pmos[ids] @n.xr1.xpb4.nsg13_hv_pmos[ids] @n.xr1.xpb5.nsg13_hv_pmos[ids] @n.xr1.xpb6.nsg13_hv_pmos[ids] @n.xr1.xpb7.nsg13_hv_pmos[ids] @n.xr1.xpb8.nsg13_hv_pmos[ids] @n.xr1.xpb9.nsg13_hv_pmos[ids] @n.xr1.xpb10.nsg13_hv_pmos[ids] @n.xr1.xpb11.nsg13_hv_pmos[ids] @n.xr1.xpb12.nsg13_hv_pmos[ids] )
+set mp1_units = ( $mp1_units @n.xr2.xpa1.nsg13_hv_pmos[ids] @n.xr2.xpa2.nsg13_hv_pmos[ids] @n.xr2.xpa3.nsg13_hv_pmos[ids] @n.xr2.xpa4.nsg13_hv_pmos[ids] @n.xr2.xpa5.nsg13_hv_pmos[ids] @n.xr2.xpa6.nsg13_hv_pmos[ids] @n.xr2.xpa7.nsg13_hv_pmos[ids] @n.xr2.xpa8.nsg13_hv_pmos[ids] @n.xr2.xpa9.nsg13_hv_pmos[ids] @n.xr2.xpa10.nsg13_hv_pmos[ids] @n.xr2.xpa11.nsg13_hv_pmos[ids] @n.xr2.xpa12.nsg13_hv_pmos[ids] )
+set mp1_units = ( $mp1_units @n.xr2.xpb1.nsg13_hv_pmos[ids] @n.xr2.xpb2.nsg13_hv_pmos[ids] @n.xr2.xpb3.nsg13_hv_pmos[ids] @n.xr2.xpb4.nsg13_hv_pmos[ids] @n.xr2.xpb5.nsg13_hv_pmos[ids] @n.xr2.xpb6.nsg13_hv_pmos[ids] @n.xr2.xpb7.nsg13_hv_pmos[ids] @n.xr2.xpb8.nsg13_hv_pmos[ids] @n.xr2.xpb9.nsg13_hv_pmos[ids] @n.xr2.xpb10.nsg13_hv_pmos[ids] @n.xr2.xpb11.nsg13_hv_pmos[ids] @n.xr2.xpb12.nsg13_hv_pmos[ids] )
+
+* Step through the codes, one operating point each
+* Only the units that are on count. The reference is the replica's Mn3 diode xmb17.
+while const.code < 8
+  let level0 = (const.code - 2*floor(const.code/2))*const.supply
+  let level1 = (floor(const.code/2) - 2*floor(const.code/4))*const.supply
+  let level2 = floor(const.code/4)*const.supply
+  alter vs0 dc = $&level0
+  alter vs1 dc = $&level1
+  alter vs2 dc = $&level2
+  echo "ref_block: code $&const.code"
+  op
+  let bit0 = const.code - 2*floor(const.code/2)
+  let bit1 = floor(const.code/2) - 2*floor(const.code/4)
+  let bit2 = floor(const.code/4)
+  let unit = vector(48) - 12*floor(vector(48)/12) + 1
+  let unit_on = (unit lt 6) + (unit eq 6)*bit0 + (unit gt 6)*(unit lt 9)*bit1 + (unit gt 8)*bit2
+  let unit_ref = abs(@n.xdut.xmb17.nsg13_hv_nmos[ids])
+  let const.vbn_code[const.code] = v(vbn)
+
+  let index = 0
+  foreach device $mn3_units
+    let const.current[index] = abs($device)
+    let index = index + 1
+  end
+  let error = 100*(const.current/unit_ref - 1)*unit_on
+  let const.mn3_error[const.code] = vecmax(error)
+  if abs(vecmin(error)) gt vecmax(error)
+    let const.mn3_error[const.code] = vecmin(error)
+  end
+
+  let index = 0
+  foreach device $mp1_units
+    let const.current[index] = abs($device)
+    let index = index + 1
+  end
+  let error = 100*(const.current/unit_ref - 1)*unit_on
+  let const.mp1_error[const.code] = vecmax(error)
+  if abs(vecmin(error)) gt vecmax(error)
+    let const.mp1_error[const.code] = vecmin(error)
+  end
+
+  let const.code = const.code + 1
+end
+
+* Report the worst unit of each code
+setplot const
+let mn3_error0_pct = mn3_error[0]
+echo "mn3_error0_pct = $&mn3_error0_pct"
+let mn3_error1_pct = mn3_error[1]
+echo "mn3_error1_pct = $&mn3_error1_pct"
+let mn3_error2_pct = mn3_error[2]
+echo "mn3_error2_pct = $&mn3_error2_pct"
+let mn3_error3_pct = mn3_error[3]
+echo "mn3_error3_pct = $&mn3_error3_pct"
+let mn3_error4_pct = mn3_error[4]
+echo "mn3_error4_pct = $&mn3_error4_pct"
+let mn3_error5_pct = mn3_error[5]
+echo "mn3_error5_pct = $&mn3_error5_pct"
+let mn3_error6_pct = mn3_error[6]
+echo "mn3_error6_pct = $&mn3_error6_pct"
+let mn3_error7_pct = mn3_error[7]
+echo "mn3_error7_pct = $&mn3_error7_pct"
+let mp1_error0_pct = mp1_error[0]
+echo "mp1_error0_pct = $&mp1_error0_pct"
+let mp1_error1_pct = mp1_error[1]
+echo "mp1_error1_pct = $&mp1_error1_pct"
+let mp1_error2_pct = mp1_error[2]
+echo "mp1_error2_pct = $&mp1_error2_pct"
+let mp1_error3_pct = mp1_error[3]
+echo "mp1_error3_pct = $&mp1_error3_pct"
+let mp1_error4_pct = mp1_error[4]
+echo "mp1_error4_pct = $&mp1_error4_pct"
+let mp1_error5_pct = mp1_error[5]
+echo "mp1_error5_pct = $&mp1_error5_pct"
+let mp1_error6_pct = mp1_error[6]
+echo "mp1_error6_pct = $&mp1_error6_pct"
+let mp1_error7_pct = mp1_error[7]
+echo "mp1_error7_pct = $&mp1_error7_pct"
+let vbn0_v = vbn_code[0]
+echo "vbn0_v = $&vbn0_v"
+let vbn4_v = vbn_code[4]
+echo "vbn4_v = $&vbn4_v"
+let vbn7_v = vbn_code[7]
+echo "vbn7_v = $&vbn7_v"
+let unit_error_pct = vecmax(abs(mn3_error))
+if vecmax(abs(mp1_error)) gt unit_error_pct
+  let unit_error_pct = vecmax(abs(mp1_error))
+end
+echo "unit_error_pct = $&unit_error_pct"
+
+* Line noise on vbn at code 4, 10 Hz to 10 MHz
+alter vs0 dc = 0
+alter vs1 dc = 0
+alter vs2 dc = $&supply
 noise v(vbn) vstart dec 20 10 10meg 1
-setplot noise2
 let vbn_noise_uv = 1e6*onoise_total
 echo "vbn_noise_uv = $&vbn_noise_uv"
-setplot op1
 noise v(vbpr) vstart dec 20 10 10meg 1
-setplot noise4
 let vbpr_noise_uv = 1e6*onoise_total
 echo "vbpr_noise_uv = $&vbpr_noise_uv"
-setplot op1
 
 * Settling after start falls
 tran 20n 60u 0 50n
