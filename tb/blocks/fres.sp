@@ -70,14 +70,19 @@ let gmid = vector(8)
 let gm2 = vector(8)
 let gm1_ratio = vector(8)
 let vdsat3_v = vector(8)
+let cterm_ff = vector(8)
 let in10k = 0
 let in1m = 0
 let kt = 0
+let unit_na = 0
 let off_unit_na = 0
 let off_mn3_na = 0
-let leak_vbp_pa = 0
-let leak_vbn_pa = 0
+let off_mp2_na = 0
 let leak_mid_pa = 0
+let margin_switched = 0
+let drop_mp1_mv = 0
+let drop_mn3_mv = 0
+let drop_mp2_mv = 0
 let group_mp1_pct = 0
 let group_mn3_pct = 0
 let group_mp2_pct = 0
@@ -126,6 +131,14 @@ while code < 8
   ac lin 1 1meg 1meg
   let const.r_1m_kohm[const.code] = 1e-3/mag(i(va))
 
+  * Drive a alone for the capacitance the terminal sees
+  alter @va[acmag] = 1
+  alter @vb[acmag] = 0
+  ac lin 1 1meg 1meg
+  let const.cterm_ff[const.code] = 1e15*imag(-i(va))/(2*pi*1e6)
+  alter @va[acmag] = 0
+  alter @vb[acmag] = 1
+
   let const.code = const.code + 1
 end
 
@@ -140,9 +153,8 @@ echo "fres_block: off groups at code 0"
 op
 let const.off_unit_na[0] = 1e9*abs(@n.xr.xpa12.nsg13_hv_pmos[ids])
 let const.off_mn3_na[0] = 1e9*abs(@n.xr.xna12.nsg13_hv_nmos[ids])
-let const.leak_vbp_pa[0] = 1e12*abs(@n.xr.xsp2.nsg13_hv_pmos[ids])
-let const.leak_vbn_pa[0] = 1e12*abs(@n.xr.xsn2.nsg13_hv_nmos[ids])
-let const.leak_mid_pa[0] = 1e12*abs(@n.xr.xsd2.nsg13_hv_nmos[ids])
+let const.off_mp2_na[0] = 1e9*abs(@n.xr.xda12.nsg13_hv_pmos[ids])
+let const.leak_mid_pa[0] = 1e12*(abs(@n.xr.xsda12.nsg13_hv_nmos[ids]) + abs(@n.xr.xsna12.nsg13_hv_nmos[ids]))
 
 * Check the switched units at code 7
 alter ve0 dc = $&vdd_v
@@ -153,6 +165,15 @@ alter ve2 dc = $&vdd_v
 alter ve2b dc = 0
 echo "fres_block: switched units at code 7"
 op
+let const.unit_na[0] = 1e9*abs(@n.xr.xpa1.nsg13_hv_pmos[ids])
+
+* Read a switched unit below its drain switches
+let const.margin_switched[0] = v(xr.nda12) - 0.1 - @n.xr.xna12.nsg13_hv_nmos[vdss]
+let const.drop_mp1_mv[0] = 1000*(v(xr.pda12) - v(ta))
+let const.drop_mn3_mv[0] = 1000*(v(xr.mid) - v(xr.nda12))
+let const.drop_mp2_mv[0] = 1000*(v(xr.dda12) - v(xr.mid))
+
+* Compare a switched unit with an always-on one
 let const.group_mp1_pct[0] = 100*(@n.xr.xpa12.nsg13_hv_pmos[ids]/@n.xr.xpa1.nsg13_hv_pmos[ids] - 1)
 let const.group_mn3_pct[0] = 100*(@n.xr.xna12.nsg13_hv_nmos[ids]/@n.xr.xna1.nsg13_hv_nmos[ids] - 1)
 let const.group_mp2_pct[0] = 100*(@n.xr.xda12.nsg13_hv_pmos[ids]/@n.xr.xda1.nsg13_hv_pmos[ids] - 1)
@@ -208,6 +229,9 @@ echo "mid0_v = $&mid0"
 echo "mid4_v = $&mid4"
 echo "mid7_v = $&mid7"
 let margin_v = vecmin(margin)
+if margin_switched lt margin_v
+  let margin_v = margin_switched
+end
 echo "margin_v = $&margin_v"
 let imbalance_pct = vecmax(abs(imbalance))
 echo "imbalance_pct = $&imbalance_pct"
@@ -231,11 +255,19 @@ let rn_kohm = 1e-3*4*kt/(in1m*in1m)
 echo "rn_kohm = $&rn_kohm"
 let excess = 1e3*r4*in1m*in1m/(4*kt)
 echo "noise_excess = $&excess"
+let cterm0_ff = cterm_ff[0]
+let cterm7_ff = cterm_ff[7]
+echo "cterm0_ff = $&cterm0_ff"
+echo "cterm7_ff = $&cterm7_ff"
 echo "off_unit_na = $&off_unit_na"
 echo "off_mn3_na = $&off_mn3_na"
-echo "leak_vbp_pa = $&leak_vbp_pa"
-echo "leak_vbn_pa = $&leak_vbn_pa"
+echo "off_mp2_na = $&off_mp2_na"
+let off_leak_pct = 100*(off_unit_na + off_mn3_na + off_mp2_na)/unit_na
+echo "off_leak_pct = $&off_leak_pct"
 echo "leak_mid_pa = $&leak_mid_pa"
+echo "drop_mp1_mv = $&drop_mp1_mv"
+echo "drop_mn3_mv = $&drop_mn3_mv"
+echo "drop_mp2_mv = $&drop_mp2_mv"
 echo "group_mp1_pct = $&group_mp1_pct"
 echo "group_mn3_pct = $&group_mn3_pct"
 echo "group_mp2_pct = $&group_mp2_pct"
