@@ -30,6 +30,49 @@ Mn3 gate line picked up the signal
    0.15 V rule. The rule's purpose still holds, because with vref raised the mid node clears
    Mn3's saturation by 0.18 V at ss_cold with the 100 mV signal peak.
 
+Off groups pulled the bias lines
+   The first resistor switched a group at its gates, with pass devices from vbp and vbn onto
+   each group's gate lines and pull devices to the rails. Hot, the off groups' switches
+   leaked tens of picoamperes into the reference's filtered lines, whose MOS resistors are
+   far above their nominal value there. In the reference bench with both resistors as its
+   load (``signoff sim`` of ref_block, schematic, ff_hot) vbn sat 18 mV low at code 0 and
+   every unit carried about 11% less than the replica. The Mp1 and Mn3 gates now stay on vbp
+   and vbn at every code, and a group is switched by series switches in the drains of its
+   units (Mp1 to the terminal, Mp2 and Mn3 to mid). No switch touches a bias line. The worst
+   unit is now 0.17% off the replica at ff_hot, the same at every code.
+
+Off Mp2 gates loaded the terminals
+   An off group's Mp2 had its gate on vdd and its well on the terminal, so it sat in
+   accumulation and hung its whole gate on the filter node. A hand run of the resistor bench
+   at tt (schematic) read 1.73 pF at a terminal at code 0 and 0.69 pF at code 7, and the
+   codes bench at tt gave a cutoff span of 3.33 against the unit ratio of 2.4. An off Mp2 now
+   has its gate on its own source, on a gate line for each side and group. The terminal reads
+   0.42 pF at code 0 and 0.74 pF at code 7 (fres_block, schematic, tt), where the rise comes
+   from the units that are on, and the codes bench at tt gives a span of 2.15.
+
+Off Mp2 leaked with its gate on its source
+   With its gate on its source and its drain still on mid, an off Mp2 passed 4.4 nA at ff_hot
+   (fres_block, schematic), 0.56% of a unit, because an on Mp2 runs only 0.28 V of
+   source-gate voltage there. The leakage reached mid and raised the code 0 resistance by
+   0.7%. Each switched Mp2 now has its own drain switch to mid, so an off Mp2 has an open
+   drain and passes less than 1 pA.
+
+Floating Mp2 drains stopped the operating point
+   The open Mp2 drains and the gate lines were held only by leakage when the supply was at
+   zero, and the codechange bench's transient operating point failed at tt. Small PMOS ties
+   in the side's own well, with their gates on the group's en line, now hold the gate line
+   and each open drain on the terminal whenever the group is off. The codechange bench at tt
+   then reads a 26 mV excursion and settles in 5.8 us, against 616 mV and 26.8 us with the
+   first resistor (schematic).
+
+Mp1 current low at ss_cold
+   In the reference bench at ss_cold every Mp1 carries 1.14% less than the replica at every
+   code (ref_block, schematic). The off groups play no part in this. The resistors' Mp1 sit
+   on vbpr, which branch C of the reference copies from the Mn3 line. A hand run of the
+   reference bench at ss_cold (schematic) shows its cascode holding the Mn3 copies at 0.31 V
+   against the resistors' mid at 0.45 V, and DIBL takes 1.23% off the copied current. The fix
+   belongs in the reference, and the item stays open until then.
+
 Bias and reference lines
 ------------------------
 
