@@ -1,6 +1,6 @@
 * gursk floating resistor
 
-.subckt gursk_fres a b vbp vbn en0 en0b en1 en1b en2 en2b vdd vss
+.subckt gursk_fres a b vbp vbn en0 en1 en2 vdd vss
 
 * Mp1 (XP) is the unit current source on the vbp port, which the top level
 * ties to the reference's vbpr line.
@@ -11,7 +11,6 @@
 * ladder, and its low gds keeps the ladder loss and the imbalance under 1%.
 * Units 1 to 5 of each side are always on. Unit 6 is group 0, units 7 and 8
 * group 1, units 9 to 12 group 2.
-* Every switch and tie takes its group's en line, so en0b to en2b are not connected here.
 
 * Side A, always on
 XPA1 a vbp vdd vdd sg13_hv_pmos w=1u l=10u

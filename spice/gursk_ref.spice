@@ -53,8 +53,7 @@ xmcn2 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
 
 * Branch C, eight units copy the Mn3 current back into a PMOS line
 * Every Mp1 in the resistors sits on this line, so noise on vbn moves Mp1 and Mn3 by the
-* same current and leaves the terminals. The cascode on vref holds the Mn3 copies at the
-* resistors' mid level, which keeps DIBL out of the match.
+* same current and leaves the terminals.
 xmc1 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc2 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc3 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
@@ -63,7 +62,15 @@ xmc5 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc6 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc7 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
 xmc8 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmcc pc vref md vss sg13_hv_nmos w=40u l=1u ng=2
+xmcc pc vcg md vss sg13_hv_nmos w=40u l=1u ng=2
+
+* Hold the Mn3 copies at the replica's drain level
+* A unit into a cascode replica stacked on an Mn3 diode puts md at vbn, so the copies and the
+* replica see one drain voltage. With the cascode gate on vref, md sat 0.14 to 0.21 V below
+* the resistors' mid and DIBL took 1.2% off every Mp1 at ss_cold.
+xmg1 vcg vbp vdd vdd sg13_hv_pmos w=1u l=10u
+xmg2 vcg vcg vcx vss sg13_hv_nmos w=5u l=1u                $ xmcc's density at one unit
+xmg3 vcx vcx vss vss sg13_hv_nmos w=3u l=10u               $ Mn3 replica
 xmc9 md vbn vss vss sg13_hv_nmos w=3u l=10u
 xmc10 md vbn vss vss sg13_hv_nmos w=3u l=10u
 xmc11 md vbn vss vss sg13_hv_nmos w=3u l=10u
@@ -89,4 +96,5 @@ xmin startb start vss vss sg13_hv_nmos w=0.5u l=0.5u
 cwvbn vbn vss 50f
 cwvbpr vbpr vss 50f
 cwvref vref vss 20f
+cwvcg vcg vss 5f
 .ends gursk_ref

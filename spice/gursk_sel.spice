@@ -1,9 +1,9 @@
 * gursk code select inverters
-.subckt gursk_sel sel0 sel1 sel2 en0 en0b en1 en1b en2 en2b vdd vss
+.subckt gursk_sel sel0 sel1 sel2 en0 en1 en2 vdd vss
 
 * Bit 0
-* Near-minimum hv inverters are enough, because the pins are static and each line drives only
-* the small switch gates of both resistors.
+* Two near-minimum hv inverters buffer each pin. The pins are static, and each en line drives
+* only the small drain switches and ties of both resistors.
 xp0b en0b sel0 vdd vdd sg13_hv_pmos w=2u l=0.5u
 xn0b en0b sel0 vss vss sg13_hv_nmos w=1u l=0.5u
 xp0 en0 en0b vdd vdd sg13_hv_pmos w=2u l=0.5u
@@ -21,11 +21,11 @@ xn2b en2b sel2 vss vss sg13_hv_nmos w=1u l=0.5u
 xp2 en2 en2b vdd vdd sg13_hv_pmos w=2u l=0.5u
 xn2 en2 en2b vss vss sg13_hv_nmos w=1u l=0.5u
 
-* Wire load estimate, 30 fF a line for the runs to both resistors
+* Wire load estimate, 30 fF an en line for the runs to both resistors
 cwe0 en0 vss 30f
-cwe0b en0b vss 30f
 cwe1 en1 vss 30f
-cwe1b en1b vss 30f
 cwe2 en2 vss 30f
-cwe2b en2b vss 30f
+cwe0b en0b vss 5f
+cwe1b en1b vss 5f
+cwe2b en2b vss 5f
 .ends gursk_sel

@@ -22,20 +22,17 @@ Btk tkelvin 0 V=temper+273.15
 
 * Drive the select lines
 Ve0 en0 0 0
-Ve0b en0b 0 {vdd}
 Ve1 en1 0 0
-Ve1b en1b 0 {vdd}
 Ve2 en2 0 0
-Ve2b en2b 0 {vdd}
 
 * Hold both terminals at vref
-XR ta tb vbp vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
+XR ta tb vbp vbn en0 en1 en2 vdd 0 gursk_fres
 Va ta 0 1.0 ac 0
 Vb tb 0 1.0 ac 1
 Hn inoise 0 Vb 1
 
 * Leave b open for the offset
-XO oa ob vbp vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
+XO oa ob vbp vbn en0 en1 en2 vdd 0 gursk_fres
 Voa oa 0 1.0
 
 .control
@@ -93,17 +90,11 @@ while code < 8
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4)
   let e0 = bit0*vdd_v
-  let e0b = (1 - bit0)*vdd_v
   let e1 = bit1*vdd_v
-  let e1b = (1 - bit1)*vdd_v
   let e2 = bit2*vdd_v
-  let e2b = (1 - bit2)*vdd_v
   alter ve0 dc = $&e0
-  alter ve0b dc = $&e0b
   alter ve1 dc = $&e1
-  alter ve1b dc = $&e1b
   alter ve2 dc = $&e2
-  alter ve2b dc = $&e2b
   echo "fres_block: code $&const.code"
 
   op
@@ -144,11 +135,8 @@ end
 
 * Check the off groups at code 0
 alter ve0 dc = 0
-alter ve0b dc = $&vdd_v
 alter ve1 dc = 0
-alter ve1b dc = $&vdd_v
 alter ve2 dc = 0
-alter ve2b dc = $&vdd_v
 echo "fres_block: off groups at code 0"
 op
 let const.off_unit_na[0] = 1e9*abs(@n.xr.xpa12.nsg13_hv_pmos[ids])
@@ -158,11 +146,8 @@ let const.leak_mid_pa[0] = 1e12*(abs(@n.xr.xsda12.nsg13_hv_nmos[ids]) + abs(@n.x
 
 * Check the switched units at code 7
 alter ve0 dc = $&vdd_v
-alter ve0b dc = 0
 alter ve1 dc = $&vdd_v
-alter ve1b dc = 0
 alter ve2 dc = $&vdd_v
-alter ve2b dc = 0
 echo "fres_block: switched units at code 7"
 op
 let const.unit_na[0] = 1e9*abs(@n.xr.xpa1.nsg13_hv_pmos[ids])
@@ -180,11 +165,8 @@ let const.group_mp2_pct[0] = 100*(@n.xr.xda12.nsg13_hv_pmos[ids]/@n.xr.xda1.nsg1
 
 * Take the noise current at code 4
 alter ve0 dc = 0
-alter ve0b dc = $&vdd_v
 alter ve1 dc = 0
-alter ve1b dc = $&vdd_v
 alter ve2 dc = $&vdd_v
-alter ve2b dc = 0
 echo "fres_block: noise at code 4"
 op
 let const.kt[0] = 1.380649e-23*v(tkelvin)

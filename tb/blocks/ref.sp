@@ -22,9 +22,9 @@ vs2 s2 0 dc 0 pwl(0 0 1u {vdd})
 rs0 s0 sel0 1k
 rs1 s1 sel1 1k
 rs2 s2 sel2 1k
-xsel sel0 sel1 sel2 en0 en0b en1 en1b en2 en2b vdd 0 gursk_sel
-xr1 vin n1 vbpr vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
-xr2 n1 n2 vbpr vbn en0 en0b en1 en1b en2 en2b vdd 0 gursk_fres
+xsel sel0 sel1 sel2 en0 en1 en2 vdd 0 gursk_sel
+xr1 vin n1 vbpr vbn en0 en1 en2 vdd 0 gursk_fres
+xr2 n1 n2 vbpr vbn en0 en1 en2 vdd 0 gursk_fres
 bvin vin 0 v=v(vref)
 bn1 n1 0 v=v(vref)
 bn2 n2 0 v=v(vref)
