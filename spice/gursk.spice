@@ -30,9 +30,10 @@ xc2c n2 vss cap_cmim w=39.7u l=39.7u
 xc2d n2 vss cap_cmim w=39.7u l=39.7u
 
 * Wire and plate loads, estimated
-* 50 fF on n1 and n2 for the runs to the capacitor array, and 0.45 pF of C1's bottom plate to substrate on vout.
+* 50 fF on n1 and n2 for the runs to the capacitor array. C1's bottom plates (Metal5, 6700 um2)
+* put about 70 fF on vout, and its route to the follower and the load pin adds about 30 fF.
 cwn1 n1 vss 50f
 cwn2 n2 vss 50f
-cwvout vout vss 0.45p
+cwvout vout vss 0.1p
 cwgout gout vss 30f
 .ends gursk

@@ -44,21 +44,23 @@ XDA9 dda9 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA10 dda10 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA11 dda11 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA12 dda12 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
-XNA6 nda6 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA7 nda7 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA8 nda8 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA9 nda9 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA10 nda10 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA11 nda11 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA12 nda12 vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA6 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA7 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA8 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA9 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA10 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA11 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA12 mid vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Side A, drain switches
-* A group is switched in its units' drains and never at the Mp1 or Mn3 gates, because
-* a switch on vbp or vbn leaks into the reference's filtered lines and moves every unit hot.
-* XSP, XSD and XSN at w 1u l 0.5u drop at most 4.7 mV at the unit current (fres_block,
-* schematic, ss_hot). Mp1 does not notice it, and Mn3 gives up that much of its margin.
-* The ties XTD, small PMOS in the side's own well, hold an off Mp2's open drain on its
-* source. With the drain left floating the operating point failed at zero supply.
+* A group is switched at Mp1's drain and at Mp2, never at a bias gate, and every Mn3 stays on
+* mid at every code. An off unit's Mp1 feeds mid through XOP, so its Mn3 still runs at the
+* same drain voltage and gate charge, and a code change moves no charge onto vbn. With the
+* off Mn3 in triode at zero drain voltage, switching it on kicked vbn by about 3 mV a unit,
+* which the line's slow filter held for milliseconds. XSP and XSD at w 1u l 0.5u drop a few
+* millivolts at the unit current. XTD, small PMOS ties in the side's own well, hold an off
+* Mp2's open drain on its source, because a floating drain stopped the operating point at
+* zero supply.
 XSPA6 pda6 en0 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA7 pda7 en1 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA8 pda8 en1 a vss sg13_hv_nmos w=1u l=0.5u
@@ -66,6 +68,13 @@ XSPA9 pda9 en2 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA10 pda10 en2 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA11 pda11 en2 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA12 pda12 en2 a vss sg13_hv_nmos w=1u l=0.5u
+XOPA6 mid en0 pda6 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA7 mid en1 pda7 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA8 mid en1 pda8 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA9 mid en2 pda9 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA10 mid en2 pda10 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA11 mid en2 pda11 vdd sg13_hv_pmos w=1u l=0.5u
+XOPA12 mid en2 pda12 vdd sg13_hv_pmos w=1u l=0.5u
 XSDA6 dda6 en0 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDA7 dda7 en1 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDA8 dda8 en1 mid vss sg13_hv_nmos w=1u l=0.5u
@@ -73,13 +82,6 @@ XSDA9 dda9 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDA10 dda10 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDA11 dda11 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDA12 dda12 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA6 nda6 en0 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA7 nda7 en1 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA8 nda8 en1 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA9 nda9 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA10 nda10 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA11 nda11 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNA12 nda12 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XTDA6 dda6 en0 a a sg13_hv_pmos w=0.5u l=0.5u
 XTDA7 dda7 en1 a a sg13_hv_pmos w=0.5u l=0.5u
 XTDA8 dda8 en1 a a sg13_hv_pmos w=0.5u l=0.5u
@@ -131,13 +133,13 @@ XDB9 ddb9 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB10 ddb10 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB11 ddb11 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB12 ddb12 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
-XNB6 ndb6 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB7 ndb7 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB8 ndb8 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB9 ndb9 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB10 ndb10 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB11 ndb11 vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB12 ndb12 vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB6 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB7 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB8 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB9 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB10 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB11 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB12 mid vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Side B, drain switches
 XSPB6 pdb6 en0 b vss sg13_hv_nmos w=1u l=0.5u
@@ -147,6 +149,13 @@ XSPB9 pdb9 en2 b vss sg13_hv_nmos w=1u l=0.5u
 XSPB10 pdb10 en2 b vss sg13_hv_nmos w=1u l=0.5u
 XSPB11 pdb11 en2 b vss sg13_hv_nmos w=1u l=0.5u
 XSPB12 pdb12 en2 b vss sg13_hv_nmos w=1u l=0.5u
+XOPB6 mid en0 pdb6 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB7 mid en1 pdb7 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB8 mid en1 pdb8 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB9 mid en2 pdb9 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB10 mid en2 pdb10 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB11 mid en2 pdb11 vdd sg13_hv_pmos w=1u l=0.5u
+XOPB12 mid en2 pdb12 vdd sg13_hv_pmos w=1u l=0.5u
 XSDB6 ddb6 en0 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDB7 ddb7 en1 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDB8 ddb8 en1 mid vss sg13_hv_nmos w=1u l=0.5u
@@ -154,13 +163,6 @@ XSDB9 ddb9 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDB10 ddb10 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDB11 ddb11 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XSDB12 ddb12 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB6 ndb6 en0 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB7 ndb7 en1 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB8 ndb8 en1 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB9 ndb9 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB10 ndb10 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB11 ndb11 en2 mid vss sg13_hv_nmos w=1u l=0.5u
-XSNB12 ndb12 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XTDB6 ddb6 en0 b b sg13_hv_pmos w=0.5u l=0.5u
 XTDB7 ddb7 en1 b b sg13_hv_pmos w=0.5u l=0.5u
 XTDB8 ddb8 en1 b b sg13_hv_pmos w=0.5u l=0.5u
@@ -205,13 +207,6 @@ Cwda9 dda9 vss 1f
 Cwda10 dda10 vss 1f
 Cwda11 dda11 vss 1f
 Cwda12 dda12 vss 1f
-Cwna6 nda6 vss 1f
-Cwna7 nda7 vss 1f
-Cwna8 nda8 vss 1f
-Cwna9 nda9 vss 1f
-Cwna10 nda10 vss 1f
-Cwna11 nda11 vss 1f
-Cwna12 nda12 vss 1f
 Cwpb6 pdb6 vss 1f
 Cwpb7 pdb7 vss 1f
 Cwpb8 pdb8 vss 1f
@@ -226,12 +221,5 @@ Cwdb9 ddb9 vss 1f
 Cwdb10 ddb10 vss 1f
 Cwdb11 ddb11 vss 1f
 Cwdb12 ddb12 vss 1f
-Cwnb6 ndb6 vss 1f
-Cwnb7 ndb7 vss 1f
-Cwnb8 ndb8 vss 1f
-Cwnb9 ndb9 vss 1f
-Cwnb10 ndb10 vss 1f
-Cwnb11 ndb11 vss 1f
-Cwnb12 ndb12 vss 1f
 
 .ends gursk_fres

@@ -6,7 +6,7 @@
 * overdrive and offsets the input's approach to moderate inversion when cold, so the filter's
 * gain moves 0.26 dB over the five corners instead of 0.76 dB at l = 4 um.
 xmn1 x1 in vss vss sg13_hv_nmos w=8u l=1u ng=2
-* Two wide diode loads in moderate inversion, about 0.15 V of overdrive at 125 C
+* Two wide diode loads in moderate inversion, Vgs - Vth of 0.07 to 0.1 V at 125 C
 * Their width sets the headroom of cell 2's input at 3.0 V and 125 C, where every overdrive
 * of the PTAT bias is largest.
 xmpa y y vdd vdd sg13_hv_pmos w=405u l=1u ng=54

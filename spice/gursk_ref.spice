@@ -15,7 +15,8 @@ xmap vref vref pa pa sg13_hv_pmos w=80u l=0.5u ng=8
 xman vref vref vss vss sg13_hv_nmos w=1.5u l=4u
 
 * Branch B, eight unit replicas make the Mn3 line
-* Eight units settle vbn's 20 pF of gates within 7 us of the ramp at ss_cold in the block bench.
+* Eight units settle vbn's 10 to 12 pF of gates and line capacitors within 7 us of the ramp at
+* ss_cold in the block bench.
 xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb3 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -41,9 +42,11 @@ xmb22 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 xmb23 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 xmb24 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 
-* Mn3 line filter, estimated at 15 Mohm into 20 pF, bypassed while start is high
-* The line's own kT/C noise then lies below about 1 kHz, where vbpr follows it. The resistor gates sit
-* on pa, not vdd, because their channel capacitance would couple supply ripple onto vbn.
+* Mn3 line filter, bypassed while start is high
+* The long NMOS sit near threshold, so the resistance is about 70 Mohm at tt and 45 to 350 Mohm
+* over corners and crossings, into 10 to 12 pF, a corner of 40 to 330 Hz. The line's own kT/C
+* noise then lies far below vbpr's corner, where vbpr follows it. The resistor gates sit on pa,
+* not vdd, because their channel capacitance would couple supply ripple onto vbn.
 xmrn1 vbnr pa rn1 vss sg13_hv_nmos w=0.5u l=100u
 xmrn2 rn1 pa rn2 vss sg13_hv_nmos w=0.5u l=100u
 xmrn3 rn2 pa vbn vss sg13_hv_nmos w=0.5u l=100u

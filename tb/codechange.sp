@@ -1,10 +1,10 @@
-* gursk settling after a code change from 3 to 4
+* gursk settling after a code change from 0 to 7
 .include spice/gursk.spice
 
-* Supply, code 3 until 20 us, then code 4 with 10 ns edges
+* Supply, code 0 until 20 us, then code 7 with 10 ns edges
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vs0 s0 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
-vs1 s1 0 dc {vdd} pwl(0 0 1u {vdd} 20u {vdd} 20.01u 0)
+vs0 s0 0 dc 0 pwl(0 0 20u 0 20.01u {vdd})
+vs1 s1 0 dc 0 pwl(0 0 20u 0 20.01u {vdd})
 vs2 s2 0 dc 0 pwl(0 0 20u 0 20.01u {vdd})
 rs0 s0 sel0 1k
 rs1 s1 sel1 1k
@@ -33,6 +33,14 @@ meas tran last when err=5m cross=last
 meas tran vpeak max v(vout) from=20u to=1.5m
 meas tran vlow min v(vout) from=20u to=1.5m
 let settle_code_us = 1e6*(last - 20u)
+
+* Read the Mn3 line across the change
+* Every unit's current follows vbn, so a step here moves the cutoff until the line's slow
+* filter brings it back.
+meas tran vbn_before avg v(xdut.vbn) from=15u to=20u
+meas tran vbn_after avg v(xdut.vbn) from=40u to=50u
+let vbn_step_mv = 1000*(vbn_after - vbn_before)
+echo "vbn_step_mv = $&vbn_step_mv"
 let excursion_mv = 1000*(vpeak - vlow)
 let level_shift_mv = 1000*(vfinal - vbefore)
 echo "excursion_mv = $&excursion_mv"

@@ -72,13 +72,11 @@ let in10k = 0
 let in1m = 0
 let kt = 0
 let unit_na = 0
-let off_unit_na = 0
-let off_mn3_na = 0
+let off_dump_na = 0
+let off_switch_pa = 0
 let off_mp2_na = 0
 let leak_mid_pa = 0
-let margin_switched = 0
 let drop_mp1_mv = 0
-let drop_mn3_mv = 0
 let drop_mp2_mv = 0
 let group_mp1_pct = 0
 let group_mn3_pct = 0
@@ -139,10 +137,11 @@ alter ve1 dc = 0
 alter ve2 dc = 0
 echo "fres_block: off groups at code 0"
 op
-let const.off_unit_na[0] = 1e9*abs(@n.xr.xpa12.nsg13_hv_pmos[ids])
-let const.off_mn3_na[0] = 1e9*abs(@n.xr.xna12.nsg13_hv_nmos[ids])
+* An off unit's Mp1 feeds its own Mn3 through mid, so only their difference reaches the ladder
+let const.off_dump_na[0] = 1e9*abs(@n.xr.xpa12.nsg13_hv_pmos[ids] - @n.xr.xna12.nsg13_hv_nmos[ids])
+let const.off_switch_pa[0] = 1e12*abs(@n.xr.xspa12.nsg13_hv_nmos[ids])
 let const.off_mp2_na[0] = 1e9*abs(@n.xr.xda12.nsg13_hv_pmos[ids])
-let const.leak_mid_pa[0] = 1e12*(abs(@n.xr.xsda12.nsg13_hv_nmos[ids]) + abs(@n.xr.xsna12.nsg13_hv_nmos[ids]))
+let const.leak_mid_pa[0] = 1e12*abs(@n.xr.xsda12.nsg13_hv_nmos[ids])
 
 * Check the switched units at code 7
 alter ve0 dc = $&vdd_v
@@ -152,10 +151,8 @@ echo "fres_block: switched units at code 7"
 op
 let const.unit_na[0] = 1e9*abs(@n.xr.xpa1.nsg13_hv_pmos[ids])
 
-* Read a switched unit below its drain switches
-let const.margin_switched[0] = v(xr.nda12) - 0.1 - @n.xr.xna12.nsg13_hv_nmos[vdss]
+* Read the drops across a switched unit's switches
 let const.drop_mp1_mv[0] = 1000*(v(xr.pda12) - v(ta))
-let const.drop_mn3_mv[0] = 1000*(v(xr.mid) - v(xr.nda12))
 let const.drop_mp2_mv[0] = 1000*(v(xr.dda12) - v(xr.mid))
 
 * Compare a switched unit with an always-on one
@@ -211,9 +208,6 @@ echo "mid0_v = $&mid0"
 echo "mid4_v = $&mid4"
 echo "mid7_v = $&mid7"
 let margin_v = vecmin(margin)
-if margin_switched lt margin_v
-  let margin_v = margin_switched
-end
 echo "margin_v = $&margin_v"
 let imbalance_pct = vecmax(abs(imbalance))
 echo "imbalance_pct = $&imbalance_pct"
@@ -241,14 +235,13 @@ let cterm0_ff = cterm_ff[0]
 let cterm7_ff = cterm_ff[7]
 echo "cterm0_ff = $&cterm0_ff"
 echo "cterm7_ff = $&cterm7_ff"
-echo "off_unit_na = $&off_unit_na"
-echo "off_mn3_na = $&off_mn3_na"
+echo "off_dump_na = $&off_dump_na"
+echo "off_switch_pa = $&off_switch_pa"
 echo "off_mp2_na = $&off_mp2_na"
-let off_leak_pct = 100*(off_unit_na + off_mn3_na + off_mp2_na)/unit_na
+let off_leak_pct = 100*(off_dump_na + off_mp2_na + 1e-3*off_switch_pa)/unit_na
 echo "off_leak_pct = $&off_leak_pct"
 echo "leak_mid_pa = $&leak_mid_pa"
 echo "drop_mp1_mv = $&drop_mp1_mv"
-echo "drop_mn3_mv = $&drop_mn3_mv"
 echo "drop_mp2_mv = $&drop_mp2_mv"
 echo "group_mp1_pct = $&group_mp1_pct"
 echo "group_mn3_pct = $&group_mn3_pct"
