@@ -66,12 +66,27 @@ Floating Mp2 drains stopped the operating point
    first resistor (schematic).
 
 Mp1 current low at ss_cold
-   In the reference bench at ss_cold every Mp1 carries 1.14% less than the replica at every
-   code (ref_block, schematic). The off groups play no part in this. The resistors' Mp1 sit
-   on vbpr, which branch C of the reference copies from the Mn3 line. A hand run of the
-   reference bench at ss_cold (schematic) shows its cascode holding the Mn3 copies at 0.31 V
-   against the resistors' mid at 0.45 V, and DIBL takes 1.23% off the copied current. The fix
-   belongs in the reference, and the item stays open until then.
+   In the reference bench at ss_cold every Mp1 carried 1.14% less than the replica at every
+   code (ref_block, schematic). The resistors' Mp1 sit on vbpr, which branch C of the
+   reference copies from the Mn3 line, and the copies' cascode had its gate on vref. It held
+   the copies at 0.31 V against the resistors' mid at 0.45 V and the replica's 0.8 V, and DIBL
+   took 1.23% off the copied current. The cascode gate now comes from one unit into a cascode
+   replica stacked on an Mn3 diode, which puts the copies at vbn. The worst unit is then 0.76%
+   off the replica at ss_cold, 0.29% at tt and 0.15% at ff_hot (ref_block, schematic). Mp1 now
+   exceeds Mn3 by up to 0.9% at -40 C, because the resistors' Mn3 sit at mid, 0.39 V below the
+   replica.
+
+Code change kicked the Mn3 line
+   With the first drain switches, an off unit's Mn3 sat in triode at zero drain voltage.
+   Switching it on pinched its channel and coupled the drain step onto vbn, about 3 mV a
+   unit, and the line's filter (about 70 Mohm into 11 pF at tt) took milliseconds to return.
+   A run with bench stand-ins for the bias and follower read vbn 19.7 mV high after a change
+   from code 0 to 7 at tt, every unit 16% high and the code 7 cutoff at 1.39 MHz instead of
+   1.22 MHz. Every Mn3 now stays on mid at every code, and an off unit's Mp1 feeds mid through
+   a PMOS switch, so the off unit carries its own current at the same drain voltages. The
+   codechange bench (0 to 7, tt, schematic) reads a vbn step of -0.03 mV. The off units' Mp1
+   and Mn3 now add their noise at mid, and the output noise at tt rose from 148 to 156 uV in
+   a hand run. Their output conductance at mid lowers the code 0 gain by about 0.09 dB.
 
 Bias and reference lines
 ------------------------
