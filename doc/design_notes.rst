@@ -212,6 +212,14 @@ Follower source at the hot, low-supply crossing
    fell to 0.990. The source and its diode were widened two times (about 0.2 V of overdrive),
    which holds the gain at 0.993 there.
 
+Follower too weak for the 10 MHz row
+   After the capacitors were retuned for a 0.707 pole Q, the whole sign-off run read 33.6 dB
+   at 10 MHz at ss_cold against the project's 34 dB row. Above the cutoff C1 feeds the input
+   through to vout, held only by the follower's output resistance against R1, and the main
+   path's roll-off subtracts from that floor. The lower cutoff and the higher Q left less of
+   the main path at 10 MHz. The follower was widened from 200u to 400u at the same current,
+   and hand runs read 35.5 dB at ss_cold and 36.1 dB at ss_hot.
+
 Filter
 ------
 

@@ -2,9 +2,11 @@
 .subckt gursk_buf in out vbp vdd vss
 
 * Follower, n-well on its source
-* About 1.4 mS (0.72 kohm out at tt) at 115 uA in moderate inversion. The short channel costs little,
-* because gds sees only the source.
-xmf vss in out out sg13_hv_pmos w=200u l=0.5u ng=10
+* Wide, for gm at 115 uA in moderate inversion. Above the cutoff C1 feeds the input through to
+* vout, where only the follower's output resistance holds it, so that resistance sets the
+* attenuation at 10 MHz. At 200u the 10 MHz row missed at ss_cold (33.6 dB). The short channel
+* costs little, because gds sees only the source.
+xmf vss in out out sg13_hv_pmos w=400u l=0.5u ng=20
 
 * Own bias line for the current source
 * The source runs at about 0.2 V of overdrive from its own diode, not from vbp, because vbp's 0.6 V overdrive
