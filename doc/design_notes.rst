@@ -238,6 +238,14 @@ Supply current across code changes
    operating point. The bench now starts every code from power-up. The settling after a code
    change is on the open list.
 
+Start-up bench stopped at tt
+   In one whole sign-off run the start-up bench stopped 80 ns after the end of the 1 us ramp
+   at tt with "timestep too small" on node pb of the reference's branch B, where eight wide
+   Mp2 replicas carry almost no current during the ramp. A hand run of the same netlist
+   stopped at the same point. With the follower widened (the next netlist) the bench ran to
+   its end at tt and at seven more corners and crossings in hand runs, but the cause was not
+   found, so the step is fragile. The bench keeps its 50 ns step and gear integration.
+
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its
    mechanisms and read more than ten times the whole output noise. The noise split uses the
