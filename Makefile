@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 BLOCKS  := bias ref fres gain buf sel
 
-.PHONY: all check plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
+.PHONY: all check deps plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
 
 all: check
 
@@ -29,12 +29,16 @@ plots:
 	signoff sim $(CONFIG) plots --corner tt
 	$(PYTHON) scripts/plot_curves.py build/signoff/gursk.sim.plots/spec/plots/tt doc
 
+# Python packages the scripts import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Measurement script tests
-test:
+test: deps
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run, every row at every corner
-signoff: validate
+signoff: deps validate
 	signoff run $(CONFIG)
 
 validate:

@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand and with small nodal solutions. A second reading of the plan added three more
-cases. The table keeps each finding with its failing case, its severity, the fix that went into
-the design (or the reason for none) and the run that covers it. Present results are from
-the ``signoff run`` on the schematic at tt, ss_cold and ff_hot that fills the results table of
-the README, unless the entry names a block bench or a hand run.
+cases by hand and with small nodal solutions. A second reading of the plan added cases A to C.
+Runs of the project's own benches at corners that CI did not yet run added cases D to L, and a
+fresh review of the changed resistor, reference, select and gain-stage netlists, with its own
+decks and bench stand-ins for the bias and the follower, added cases M to T. The table keeps
+each finding with its failing case, its severity, the fix that went into the design (or the
+reason for none) and the run that covers it. Present results are from the ``signoff run`` on the
+schematic at five corners that fills the results table of the README (commit 2e39617), unless
+the entry names a block bench or a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +28,7 @@ the README, unless the entry names a block bench or a hand run.
      - Follower gm of 1 mS or more at every corner, five always-on units, cutoff designed with
        the source, the follower and the load in the loop.
      - ac and codes rows, follower block bench
-     - Ro 0.70 to 0.77 kohm; span 3.1 to 3.8; met
+     - Span 2.18 to 2.22; follower Ro 0.59 kohm at ss_hot_bcs (buf_block); met
    * - 2
      - Mp2 near moderate inversion leaves the mid node at 0.25 V, Mn3 in triode, 0.6 to 1.4 dB of
        gain lost and HD2 of -16 to -26 dBc.
@@ -33,7 +36,7 @@ the README, unless the entry names a block bench or a hand run.
      - Mp2 in weak inversion (80u/0.5u), mid at least 0.15 V above Mn3's saturation with the
        100 mV peak. vref raised to 1.09 V at tt with a narrower diode.
      - Resistor block bench (margin), gain and thd rows
-     - Margin 0.18 V at ss_cold, 0.28 V at tt; gain and THD met
+     - Margin 0.18 V at ss_cold, 0.28 V at tt (fres_block); gain and THD met
    * - 3
      - A strong-inversion constant-gm current makes overdrives grow as T^1.7. The reference's
        overdrive falls to 0.21 V at -40 C (THD -36 to -40 dBc) and the follower runs out of
@@ -42,7 +45,7 @@ the README, unless the entry names a block bench or a hand run.
      - Weak-inversion core (PTAT current), long-channel gain cells. The follower's source also
        has its own bias line (case B below).
      - thd row at ss_cold, follower_peak row
-     - THD -49.5 dBc at ss_cold; follower gain 0.994 at ss, 3.0 V, 125 C
+     - THD -58.3 dBc at ss_cold; follower gain 0.995 at 3.0 V, 125 C
    * - 4
      - Mp1 and Mn3 referred to diodes at other drain voltages differ by 4 to 7% through DIBL,
        which skews R1 and R2 and moves the cutoff by 11%.
@@ -51,7 +54,7 @@ the README, unless the entry names a block bench or a hand run.
        line in the reference, with the Mn3 copies held at the mid level by a cascode, so Mp1
        and Mn3 carry the same current by construction.
      - Resistor and reference block benches, ac bench (n2 - vin)
-     - Imbalance under 1% at every corner; n2 - vin about -1 mV
+     - Every unit within 0.76% of the replica at every corner and code (unit_current row); n2 - vin about -1 mV
    * - 5
      - Line noise through Mp1 and Mn3, and Mp1 and Mn3 current noise in the ladder, give 84 to
        210 uV at the output.
@@ -59,25 +62,25 @@ the README, unless the entry names a block bench or a hand run.
      - Low-gm Mp1, lines filtered, and every Mp1 on a line that follows the Mn3 line, so line
        noise cancels at the terminals (see the design notes).
      - noise row, with each block's share printed
-     - 131 uV at tt; met
+     - 156 uV at tt; met
    * - 6
      - Line filters slow enough for noise need about 550 us to settle, against 50 us.
      - Breaks start-up
      - A start signal closes a bypass across each filter resistor until the core has settled.
      - startup row, fast and slow ramps
-     - 13 to 21 us; met
+     - 12.6 to 30.3 us; met
    * - 7
      - The cutoff budget did not close by its own arithmetic.
      - No margin
      - Budget rebuilt. The capacitors were then sized on the simulated circuit (6.5 pF each).
      - cutoff row
-     - 0.82 to 1.13 MHz; met
+     - 0.78 to 1.18 MHz; met
    * - 8
      - The gain budget left out the ladder loss 8(gds1 + gds3)/gm2 and the follower's spread.
      - Breaks gain with short sources
      - Long-channel sources. The loss is printed by the resistor bench.
      - gain row, resistor block bench
-     - Loss 0.5 to 0.7%; gain 3.62 to 4.38 dB; met
+     - Loss 0.5 to 0.7% (fres_block); gain 3.88 to 4.14 dB; met
    * - 9
      - A bench that returns its 1 kohm source to the vref pin adds vref's 15 kohm to R1.
      - Breaks cutoff if wired so
@@ -89,7 +92,7 @@ the README, unless the entry names a block bench or a hand run.
      - Misses the stretch row
      - Long-channel Mp1; the vbn filter resistors' gates moved off vdd.
      - psrr row (stretch)
-     - 28.6 to 29.6 dB; missed, printed
+     - 29.7 to 31.6 dB; missed, printed
    * - A
      - C1 feeds the input straight to vout above a few MHz, where only the follower's output
        resistance holds it. The 4 MHz test tone sits near the notch where the two paths
@@ -99,7 +102,7 @@ the README, unless the entry names a block bench or a hand run.
        supply limit.
        Stopband rows at 10 and 30 MHz were added at every corner.
      - stopband_10mhz and stopband_30mhz rows
-     - 37 to 46 dB at 10 MHz (met); 27 to 30 dB at 30 MHz (missed, listed)
+     - 35.5 to 43.2 dB at 10 MHz (met); 26.9 to 28.4 dB at 30 MHz (missed, listed)
    * - B
      - The follower's current source on vbp has Mp1's overdrive, which grows to about 0.75 V at
        125 C. At ss, 3.0 V and 125 C it leaves saturation at the signal peak.
@@ -108,7 +111,7 @@ the README, unless the entry names a block bench or a hand run.
        source on vbp the follower's gain at that peak was 0.921 in a hand run; with its own
        line it is 0.994.
      - follower_peak row (125 C, 3.0 V, every process corner)
-     - 0.994 or more; met
+     - 0.995 or more; met
    * - C
      - No planned run judges cutoff and noise on the extracted netlist, so an extraction loss
        larger than the budget's 3% would go unseen.
@@ -118,3 +121,141 @@ the README, unless the entry names a block bench or a hand run.
        to the same limits.
      - drawn_core on the open list
      - Open
+   * - D
+     - At ss, 3.0 V, 125 C with slow passives the passband gain was 3.40 dB, THD -19.6 dBc and the
+       output swing 261 mVpp. Cell 2's input PMOS had 0.35 V of drain-source voltage against 0.30 V
+       of saturation voltage, because the PTAT overdrives and the stage's output level Vtn + k'(vref
+       - Vtn) both grow hot.
+     - Breaks gain and THD
+     - The four PMOS of the gain stage were made six times wider, into moderate inversion, which
+       lifts node z by about 0.2 V.
+     - gain and thd rows at ss_hot
+     - 4.09 dB, -59.3 dBc; met
+   * - E
+     - At ss, 3.0 V, 125 C with fast passives the gain was -1.6 dB, THD -13.3 dBc, start-up 85 us
+       and the 10 MHz attenuation 33.8 dB. Cell 2's input was in triode, and after start fell vbpr
+       crept back through a filter resistor raised to about 8 Mohm by the body effect.
+     - Breaks gain, THD, start-up and a project row
+     - Wider gain-stage PMOS (case D); the vbpr filter resistor's well on its own source; the start
+       timer capacitor doubled to 1 pF.
+     - gain, thd, startup and stopband_10mhz rows at ss_hot_bcs
+     - 4.09 dB, -57.0 dBc, 30.3 us, 41.6 dB; met
+   * - F
+     - Gain stage block bench at ss, 3.0 V, 125 C: k' = 1.34 against 1.60 at tt, with its ideal
+       PTAT bias.
+     - Breaks gain
+     - As case D. The input NMOS moved to l = 1 um, whose velocity saturation offsets its approach
+       to moderate inversion when cold, so k' holds within about 2% over the corners.
+     - gain row at every corner; gain_block
+     - Gain 3.88 to 4.14 dB over the five corners; worst distance from a limit 0.36 dB, 0.44 dB
+       over the 30 samples
+   * - G
+     - A second-order fit of the response at tt gave Q = 0.57 at code 0 and 0.63 at code 4, against
+       0.707 for a Butterworth filter.
+     - Not the specified response
+     - Off Mp2 gates moved to their own source (case H). C1 is about 6% larger than C2 (4 x 2.5 pF
+       against 4 x 2.37 pF), which sets Q against the device capacitance on n1 and n2.
+     - q row at every corner (code 4), q_codes row at tt (every code)
+     - Q 0.699 to 0.722 at code 4; within 0.96% of 0.707 at every code at tt; met
+   * - H
+     - The cutoff grew faster than 5 + code (span 3.33 at tt against 2.4), because an off unit's Mp2
+       had its gate on vdd and its well on the terminal and hung its whole gate on n1 or n2.
+     - Code steps uneven, Q falls at low codes
+     - An off Mp2 has its gate on its own source and an open drain. Groups are switched in the units'
+       drains.
+     - codes_span and codes_monotonic rows; fres_block (terminal capacitance)
+     - Span 2.18 to 2.22; the steps are about 0.1 MHz each at tt
+   * - I
+     - An ideal-part nodal model with the resistor bench's resistances put the code 4 cutoff at
+       1.54 MHz against 0.99 MHz on the transistors, so about a third of the capacitance that sets the
+       cutoff was device capacitance, more of it at low codes.
+     - Cutoff and Q follow device capacitance
+     - The code-dependent part was removed (case H). The rest, which grows with the units that are on,
+       is designed for: C1 and C2 were resized on the simulated circuit to 10.0 and 9.5 pF.
+     - cutoff, q and codes rows
+     - Cutoff 0.78 to 1.18 MHz; met
+   * - J
+     - At fs, 3.0 V, -40 C the resistor's mid node is 0.128 V above Mn3's saturation with the 100 mV
+       peak, against the 0.15 V rule.
+     - Margin short at a crossing
+     - Not fixed yet. The crossings run is not built.
+     - crossings on the open list
+     - Open
+   * - K
+     - At ff, 3.6 V, 125 C the off groups' gate switches leaked into the filtered vbn line, which sat
+       15.8 mV low at code 0, so each unit carried 9% less than the replica and the cutoff fell 2 to
+       8% with the code. vbn still drifted milliseconds after power-up.
+     - Breaks the cutoff budget hot
+     - Every Mp1 gate stays on vbpr and every Mn3 gate on vbn at every code. Groups are switched in
+       the units' drains, so no switch touches a bias line.
+     - unit_current row at every corner (ref_block with both resistors as its load)
+     - 0.15% at ff_hot; met
+   * - L
+     - At ff, 3.3 V, 125 C with slow passives the cutoff was 0.80 MHz, as low as at ss_hot, from the
+       leakage of case K.
+     - Cutoff margin lost at a crossing
+     - As case K.
+     - unit_current row; the crossings run is not built
+     - Not rerun at that crossing; open under crossings
+   * - M
+     - After a code change an off unit's Mn3, in triode at zero drain voltage, pinched its channel
+       when switched on and kicked vbn by about 3 mV a unit. A change from code 0 to 7 at tt left
+       every unit 16% high and the code 7 cutoff at 1.39 MHz for about a millisecond, in the
+       review's deck.
+     - Cutoff wrong for milliseconds after a code change
+     - Every Mn3 stays on mid at every code, and an off unit's Mp1 feeds mid through a PMOS switch.
+       This change was not reviewed again (open list, fres_review).
+     - codechange bench (0 to 7)
+     - vbn step 0.02 mV at tt (signoff sim of codechange, schematic)
+   * - N
+     - The branch C cascode, first on vref, held the Mn3 copies 0.14 to 0.21 V below mid, and every
+       Mp1 carried 1.14% less than the replica at ss_cold. With the new cascode bias md sits at vbn,
+       0.39 V above the resistors' mid at ss_cold, so Mp1 exceeds Mn3 by up to 0.96% at fs, -40 C in
+       the review's deck.
+     - Degrades margin
+     - The cascode gate comes from a unit into a cascode replica stacked on an Mn3 diode. A bias at
+       the resistors' mid level would remove the rest and is not built.
+     - unit_current row
+     - 0.76% at ss_cold; met
+   * - O
+     - The gain stage gives 119 uV of the output noise at tt, against about 67 uV in the plan. The
+       1 um input's flicker noise alone is 55 uV.
+     - Degrades noise margin
+     - None yet. A larger input at the same W/L would trade away some of the gain's flatness over
+       temperature. The margin to 200 uV is 22% on the schematic.
+     - noise row
+     - 156 uV at tt; met
+   * - P
+     - The gain stage's 1 um input has about four times the output conductance of the 4 um one, and
+       passes the supply to its output at -35 dB against -44 dB.
+     - Misses the stretch row
+     - None; PSRR is a stretch goal.
+     - psrr row (stretch)
+     - 29.7 to 31.6 dB; missed, printed
+   * - Q
+     - The comments on the vbn filter gave 15 Mohm into 20 pF. The long NMOS sit near threshold, at
+       45 to 350 Mohm into 10 to 12 pF.
+     - Comment wrong
+     - Comments corrected.
+     - Read
+     - Corrected
+   * - R
+     - The resistor's comment gave its switch drops at ss_hot. The largest is 5.3 mV at ss_hot_bcs.
+     - Cosmetic
+     - Comment rewritten without the figure; fres_block prints the drops.
+     - fres_block
+     - Printed
+   * - S
+     - The estimated 0.45 pF on vout for C1's bottom plate is several times what the kit's
+       extraction rules give for Metal5 over substrate (about 70 fF).
+     - Cosmetic
+     - Estimate lowered to 0.1 pF with the route.
+     - ac and step rows
+     - Met
+   * - T
+     - The gain-stage comment gave the PMOS loads 0.15 V of overdrive at 125 C. The model's Vgs -
+       Vth is 0.07 to 0.1 V there.
+     - Cosmetic
+     - Comment corrected.
+     - Read
+     - Corrected

@@ -3,13 +3,13 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 
 import numpy as np
 
 from rundir import run_path
+from wrdata import read_rows
 
 BUTTERWORTH_Q = 1 / math.sqrt(2)
 BAND_LOW = 1 / 20
@@ -24,23 +24,9 @@ class QfitError(Exception):
 
 def load_response(path):
     """Return frequency and the complex response of a one-vector AC wrdata file."""
-    if not os.path.isfile(path):
-        raise QfitError(f"no data file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise QfitError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) != 3:
-                raise QfitError(f"{path}:{number}: {len(values)} columns, expected frequency, real and imaginary")
-            if not all(math.isfinite(value) for value in values):
-                raise QfitError(f"{path}:{number}: value is not finite: {line.strip()!r}")
-            rows.append(values)
+    rows = read_rows(path, QfitError)
+    if rows and len(rows[0]) != 3:
+        raise QfitError(f"{path}: {len(rows[0])} columns, expected frequency, real and imaginary")
     if not rows:
         raise QfitError(f"{path}: no data rows")
     data = np.array(rows)

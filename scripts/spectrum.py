@@ -3,12 +3,12 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
 from rundir import run_path
+from wrdata import read_rows
 
 
 class SpectrumError(Exception):
@@ -17,23 +17,9 @@ class SpectrumError(Exception):
 
 def load_wrdata(path):
     """Return time and the value columns of an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise SpectrumError(f"no data file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise SpectrumError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) % 2:
-                raise SpectrumError(f"{path}:{number}: odd column count {len(values)}")
-            if rows and len(values) != len(rows[0]):
-                raise SpectrumError(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
-            rows.append(values)
+    rows = read_rows(path, SpectrumError)
+    if rows and len(rows[0]) % 2:
+        raise SpectrumError(f"{path}: odd column count {len(rows[0])}")
     if len(rows) < 16:
         raise SpectrumError(f"{path}: {len(rows)} rows, too few for a spectrum")
     data = np.array(rows)

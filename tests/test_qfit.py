@@ -160,31 +160,17 @@ def test_falling_frequency_fails(tmp_path):
         qfit.load_response(str(path))
 
 
-def test_no_crossing_fails(tmp_path, capsys):
-    print("checking a response that never falls by 3 dB")
-    frequency = sweep(1e3, 10e6)
+@pytest.mark.parametrize("case, frequency, f0, message", [
+    ("a response that never falls by 3 dB", sweep(1e3, 10e6), 50e6, "-3 dB"),
+    ("a sweep with too few points in the band", sweep(1e3, 100e6, per_decade=4), 1e6, "points"),
+    ("a sweep that starts above fc/20", sweep(100e3, 100e6), 1e6, "fc/20"),
+])
+def test_unusable_sweep_fails(tmp_path, capsys, case, frequency, f0, message):
+    print(f"checking {case}")
     path = tmp_path / "resp.txt"
-    write_response(path, frequency, second_order(frequency, BUTTERWORTH_Q, 50e6))
+    write_response(path, frequency, second_order(frequency, BUTTERWORTH_Q, f0))
     assert qfit.main([str(path), "--names", "q"]) == 1
-    assert "-3 dB" in capsys.readouterr().err
-
-
-def test_sparse_band_fails(tmp_path, capsys):
-    print("checking a sweep with too few points in the band")
-    frequency = sweep(1e3, 100e6, per_decade=4)
-    path = tmp_path / "resp.txt"
-    write_response(path, frequency, second_order(frequency, BUTTERWORTH_Q, 1e6))
-    assert qfit.main([str(path), "--names", "q"]) == 1
-    assert "points" in capsys.readouterr().err
-
-
-def test_sweep_starting_late_fails(tmp_path, capsys):
-    print("checking a sweep that starts above fc/20")
-    frequency = sweep(100e3, 100e6)
-    path = tmp_path / "resp.txt"
-    write_response(path, frequency, second_order(frequency, BUTTERWORTH_Q, 1e6))
-    assert qfit.main([str(path), "--names", "q"]) == 1
-    assert "fc/20" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_name_count_must_match(tmp_path, capsys):

@@ -1,0 +1,30 @@
+"""Number rows of ngspice wrdata files."""
+
+import math
+import os
+
+
+def read_rows(path, error):
+    """Return the rows of a wrdata file as lists of floats, all of one length.
+
+    Raise the given exception class on a missing file, a row that is not all finite numbers,
+    or rows of unequal length.
+    """
+    if not os.path.isfile(path):
+        raise error(f"no data file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise error(f"{path}:{number}: not a number row: {line.strip()!r}")
+            if not all(math.isfinite(value) for value in values):
+                raise error(f"{path}:{number}: value is not finite: {line.strip()!r}")
+            if rows and len(values) != len(rows[0]):
+                raise error(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
+            rows.append(values)
+    return rows

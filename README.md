@@ -19,7 +19,7 @@ SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices.
                                                   vss
  gursk_bias ── vbp, start ──► gursk_ref ── vref (signal level), vbn (Mn3 line), vbpr (Mp1 line) ──► R1, R2
  gursk_bias ── vbp ──► gursk_buf (own source line)
- sel2..sel0 ──► gursk_sel ──► en0..en2 and their complements ──► R1, R2
+ sel2..sel0 ──► gursk_sel ──► en0..en2 ──► R1, R2
 ```
 
 ## Pins
@@ -27,41 +27,48 @@ SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices.
 | Pin | Direction | Description |
 |---|---|---|
 | vin | input | Signal input, centred on vref. Drive it from a source of 1 kohm or less. |
-| vout | output | Filter output, about 2.2 V DC at tt. Loads up to 2 pF are characterised. |
+| vout | output | Filter output, about 2.06 V DC at tt and up to 2.38 V at 3.0 V and 125 C. Loads up to 2 pF are characterised. |
 | vref | output | Signal level, about 1.09 V at tt. It is a diode node of high impedance (tens of kohm), so buffer it before it drives anything. |
 | sel0, sel1, sel2 | input | Cutoff code, static 0/vdd CMOS levels, sel2 the most significant bit. |
 | vdd, vss | supply | 3.0 V to 3.6 V, -40 C to 125 C. |
 
 ## Results
 
-All figures below come from one `signoff run signoff/gursk.toml` on the schematic (no layout is
-drawn yet), at the three corners tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives)
-and ff_hot (ff, 3.6 V, 125 C, fast passives). The cutoff and noise rows are held on the extracted
-netlist by the specification, so they stay open until the core is drawn (signoff/pending).
+All figures below come from the `signoff run signoff/gursk.toml` that `.ci/run` made on a clean
+clone of commit 2e39617 (SIGNOFF OPEN, 18 of 20 items, 541 s on 8 cores), on the schematic with
+estimated wire loads. No layout is drawn yet. The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss,
+3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast passives), ss_hot (ss, 3.0 V,
+125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast passives). The cutoff and noise
+rows are held on the extracted netlist by the specification, so they stay open until the core
+is drawn (signoff/pending). doc/results.rst holds the same figures, written by
+scripts/results_table.py from that run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.987 | 0.825 | 1.130 | met on the schematic |
-| Passband gain, code 4 | 3.5 to 4.5 dB | 3.99 | 3.62 | 4.38 | met |
-| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.95 to 4.02 | | | met |
-| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | met |
-| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 131 | | | met on the schematic |
-| THD, 200 mVpp at 100 kHz | -40 dBc at most | -47.2 | -49.5 | -49.4 | met |
-| Codes monotonic | 1 | 1 | 1 | 1 | met |
-| Code span, code 7 over code 0 | 2.0 at least | 3.33 | 3.14 | 3.79 | met |
-| Supply current, largest code | 400 uA at most, tt | 323 | | | met |
-| PSRR at 100 kHz (stretch) | 40 dB at least | 29.3 | 28.6 | 29.6 | missed, gates nothing |
-| 4 MHz rejection from power-up | 15 dB at least | 24.0 | 28.7 | 19.9 | met |
-| 4 MHz rejection from power-up, tt | 20 dB at least | 24.0 | | | met |
-| Step overshoot, code 7 | 10% at most | 1.1 | 0.7 | 1.8 | met |
-| Start-up settling | 50 us at most | 13.2 | 14.4 | 20.8 | met |
-| Model cutoff against transistors | 3% at most | | | | not built, open |
-| Stopband at 10 MHz (project row) | 34 dB at least | 41.9 | 37.4 | 46.0 | met |
-| Stopband at 30 MHz (project row) | 53 dB at least | 28.7 | 27.3 | 29.7 | missed, open |
-| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.994 | 0.994 | 0.995 | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs | Status |
+|---|---|---|---|---|---|---|---|
+| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.947 | 0.784 | 1.184 | 0.801 | 1.161 | met on the schematic |
+| Passband gain, code 4 | 3.5 to 4.5 dB | 3.98 | 3.88 | 4.14 | 4.09 | 4.09 | met |
+| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.94 to 4.03 | | | | | met |
+| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | 0 | 0 | met |
+| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 156 | | | | | met on the schematic |
+| THD, 200 mVpp at 100 kHz | -40 dBc at most | -55.8 | -58.3 | -55.5 | -59.3 | -57.0 | met |
+| Codes monotonic | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Code span, code 7 over code 0 | 2.0 at least | 2.20 | 2.22 | 2.18 | 2.20 | 2.18 | met |
+| Supply current, largest code | 400 uA at most, tt | 333 | | | | | met |
+| PSRR at 100 kHz (stretch) | 40 dB at least | 31.2 | 30.4 | 31.6 | 30.0 | 29.7 | missed, gates nothing |
+| 4 MHz rejection from power-up | 15 dB at least | 29.3 | 35.6 | 23.8 | 34.4 | 24.4 | met |
+| 4 MHz rejection from power-up, tt | 20 dB at least | 29.3 | | | | | met |
+| Step overshoot, code 7 | 10% at most | 3.5 | 3.3 | 4.0 | 4.3 | 4.3 | met |
+| Start-up settling | 50 us at most | 12.6 | 14.8 | 13.8 | 21.0 | 30.3 | met |
+| Model cutoff against transistors | 3% at most | | | | | | not built, open |
+| Pole Q at code 4 (project row) | 0.672 to 0.742 | 0.706 | 0.699 | 0.719 | 0.722 | 0.721 | met |
+| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 0.96 | | | | | met |
+| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.03 | 0.03 | met |
+| Stopband at 10 MHz (project row) | 34 dB at least | 38.0 | 35.5 | 43.2 | 36.1 | 41.6 | met |
+| Stopband at 30 MHz (project row) | 53 dB at least | 27.8 | 26.9 | 28.4 | 26.9 | 28.1 | missed, open |
+| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.995 | 0.995 | 0.995 | 0.995 | 0.995 | met |
 
-The noise bench splits the 131 uV at tt by block: gain stage 95 uV, R2 66 uV, reference 41 uV,
-R1 31 uV, follower 30 uV, bias 17 uV and the 1 kohm source 7 uV.
+The noise bench splits the 156 uV at tt by block: gain stage 119 uV, R2 71 uV, reference 56 uV,
+R1 32 uV, follower 25 uV, bias 13 uV and the 1 kohm source 6 uV.
 
 ## Use
 
@@ -70,14 +77,14 @@ the project's sign-off command, which is installed on the project's machines. `s
 ends with a verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list, signoff/pending.
 
-Set up a fresh machine and run the whole sign-off:
+Set up a fresh machine and run the whole sign-off (it installs the Python packages that the
+scripts import):
 
 ```
-python3 -m pip install -r requirements.txt
 make signoff
 ```
 
-Run the tests of the measurement scripts:
+Run the tests of the measurement scripts, which install the same packages:
 
 ```
 make test
@@ -95,7 +102,7 @@ on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
 | tb/ | One ngspice deck a figure of the specification, a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
-| scripts/ | Spectrum (THD, tone rejection) and noise split, run after the decks |
+| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, and the results table of a sign-off run |
 | signoff/ | The sign-off configuration, the locked limits and the open list |
 | doc/ | Datasheet with its curves (made by `make plots`), design review and design notes |
 | tests/ | Tests of the scripts, with their inputs in tests/cases/ |
