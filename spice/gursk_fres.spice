@@ -56,11 +56,11 @@ XNA12 mid vbn vss vss sg13_hv_nmos w=3u l=10u
 * A group is switched at Mp1's drain and at Mp2, never at a bias gate, and every Mn3 stays on
 * mid at every code. An off unit's Mp1 feeds mid through XOP, so its Mn3 still runs at the
 * same drain voltage and gate charge, and a code change moves no charge onto vbn. With the
-* off Mn3 in triode at zero drain voltage, switching it on kicked vbn by about 3 mV a unit,
-* which the line's slow filter held for milliseconds. XSP and XSD at w 1u l 0.5u drop a few
-* millivolts at the unit current. XTD, small PMOS ties in the side's own well, hold an off
-* Mp2's open drain on its source, because a floating drain stopped the operating point at
-* zero supply.
+* off Mn3 in triode at zero drain voltage, switching it on kicked vbn by about 3 mV a unit
+* in a review deck, and the line's slow filter held that for milliseconds. XSP and XSD at
+* w 1u l 0.5u drop a few millivolts at the unit current. XTD, small PMOS ties in the side's
+* own well, hold an off Mp2's open drain on its source, because a floating drain stopped the
+* operating point at zero supply.
 XSPA6 pda6 en0 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA7 pda7 en1 a vss sg13_hv_nmos w=1u l=0.5u
 XSPA8 pda8 en1 a vss sg13_hv_nmos w=1u l=0.5u
