@@ -154,7 +154,7 @@ Slow Mp1 line after release at 3.0 V and 125 C
    At ss, 3.0 V and 125 C with fast passives the filter took 85 to 104 us to settle after a
    1 us ramp. Start fell at 7.5 us, while vbpr was still 50 mV above its level, and the line's
    filter resistor (a PMOS with its gate on vss) then had its n-well on vdd. The body effect
-   raised it to about 8 Mohm, so vbpr crept back with a time constant near 60 us and pulled n2
+   raised it to several Mohm, so vbpr crept back with a time constant near 60 us and pulled n2
    off vin through the Mp1 to Mn3 imbalance. The resistor's well moved to its own source (pc),
    and the start timer capacitor was doubled to 1 pF, which releases start later. Hand runs of
    the start-up bench then gave 28.7 us at that corner and 12.7 to 15.5 us at tt, ss_cold and
@@ -192,8 +192,8 @@ Cell 2 input in triode at 3.0 V and 125 C
    0.30 V and 0.33 V of saturation voltage. All four PMOS were made six times wider (405u and
    180u), which puts them in moderate inversion at about 0.8 V source-gate voltage and lifts
    node z. A hand run at ss, 3.0 V, 125 C with fast passives then gave THD of 0.18% (-55 dBc),
-   against 3.5% with the PMOS only three times wider. The wider loads add about 11 uV to the
-   output noise at tt (150 uV in a hand run).
+   against 3.5% with the PMOS only three times wider. The wider PMOS and the shorter input of
+   the next note raised the output noise at tt from 131 uV to 150 uV in hand runs.
 
 Gain moving with temperature
    With the stage's PMOS widened, k' still rose from 1.55 at ss_cold to 1.68 at ff_hot in hand

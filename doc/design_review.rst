@@ -134,7 +134,7 @@ the entry names a block bench or a hand run.
    * - E
      - At ss, 3.0 V, 125 C with fast passives the gain was -1.6 dB, THD -13.3 dBc, start-up 85 us
        and the 10 MHz attenuation 33.8 dB. Cell 2's input was in triode, and after start fell vbpr
-       crept back through a filter resistor raised to about 8 Mohm by the body effect.
+       crept back through a filter resistor raised to several Mohm by the body effect.
      - Breaks gain, THD, start-up and a project row
      - Wider gain-stage PMOS (case D); the vbpr filter resistor's well on its own source; the start
        timer capacitor doubled to 1 pF.

@@ -69,7 +69,7 @@ xmcf2 vdd vbp vdd vdd sg13_hv_pmos w=100u l=10u ng=10
 * xcd is mirrored onto ct and holds it at vss, so the delay counts from the end of the ramp
 * for fast and slow ramps alike. The bleed keeps the diode's decay after the ramp short.
 xmt ct pg vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2
-xct ct vss cap_cmim w=25.5u l=25.5u                       $ 1 pF, about 8 us of charging at tt
+xct ct vss cap_cmim w=25.5u l=25.5u                       $ 1 pF, start falls 11 to 13 us after the ramp at tt
 xmreset ct sx vss vss sg13_hv_nmos w=0.5u l=1u
 xcd vdd rdn cap_cmim w=52u l=52u                          $ 4 pF, holds ct through a 50 us ramp
 xmnd rdn rdn vss vss sg13_hv_nmos w=1u l=2u

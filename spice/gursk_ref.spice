@@ -85,8 +85,8 @@ xmc16 md vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Mp1 line filter, bypassed while start is high
 * Its corner must sit well above the Mn3 line's, so that vbpr follows vbn's noise. The
-* resistor's n-well sits on pc, because with the well on vdd the body effect raised it to
-* about 8 Mohm at ss, 3.0 V, 125 C and vbpr took 100 us to settle after start fell.
+* resistor's n-well sits on pc, because with the well on vdd the body effect raised it so far
+* at ss, 3.0 V, 125 C that vbpr crept back with a time constant near 60 us after start fell.
 xmrp vbpr vss pc pc sg13_hv_pmos w=1u l=15u
 xmsp vbpr startb pc vdd sg13_hv_pmos w=2u l=0.5u
 xmcp1 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
