@@ -117,9 +117,12 @@ Filtered Mn3 line noise
 
 DIBL in the copied line
    Without a cascode, the Mn3 copies in branch C would sit near 1.5 V drain-source against
-   0.6 V in the resistors, a current error of about 2% by hand estimate from Mn3's gds. A
-   cascode with its gate on vref holds their drains at the resistors' mid level, and the
-   reference bench reads an imbalance of 0.35% at tt.
+   0.6 V in the resistors, a current error of about 2% by hand estimate from Mn3's gds. The
+   first cascode had its gate on vref, and its comment said that it held the copies at the
+   resistors' mid level. It held them at 0.38 V against mid at 0.59 V at tt, and the reference
+   bench read an imbalance of 0.35% there. The cascode bias was rebuilt later (see Mp1 current
+   low at ss_cold), and the restart bench now prints how far md sits from vbn (under 4 mV at
+   the five corners).
 
 Supply ripple on vbn
    The vbn filter resistors (long NMOS) had their gates on vdd, and their channel capacitance
@@ -164,6 +167,56 @@ Noise fixes that slowed start-up
    A wider core and a stacked NMOS mirror lowered vbp's flicker noise but slowed the core's
    recovery from its start-up overshoot (settle 8 to 11.6 us, release step 0.5%). Both were
    reverted. The core runs at twice Mp2's density, within 3% of its gm/ID.
+
+Core stayed off with the supply up
+   The first start-up acted only through the supply ramp's displacement current in a 0.2 pF
+   capacitor. With the supply steady and the core held off through the operating point by a
+   bench clamp released at 1 us, the core was still off 10 ms later at tt (91 uA drawn, vout at
+   1.33 V), because its zero-current state is stable once the supply is up. On a 1 ms ramp the
+   same capacitor gave under 1 nA, and the core came up late, near 1.3 V of supply. A chain of
+   long PMOS with their gates on vss now lifts sx whenever the core carries no current, and the
+   running core pulls sx down through a mirror four times its own current. The restart bench
+   clamps the core off with the supply up and reads 9.6 us to settle at tt (signoff sim,
+   schematic).
+
+Release before the ramp ended
+   The start timer counted from the core's start and was held only while the supply rose
+   faster than about 20 V/ms. On a 1 ms ramp start fell near 1.5 V of supply, while the
+   reference's units had no headroom, and vout settled 231 us (tt) to 307 us (ss_cold) after
+   the ramp's end through the slow line filters. A detector in the bias now copies the
+   reference's branch A at two to three times its density and lets ct charge only while the
+   copy carries 91% of the core current. Its first version compared the copy against a unit on
+   vbp, so it read ready while vbp was still coming down after the core started, and start
+   fell at 1.34 V. The copy now sources its current against a mirror of the core current, which
+   reads not ready whenever the copy carries nothing. On 1 ms and 10 ms ramps start now falls
+   at 2.3 to 2.8 V of supply, and vout is inside 5 mV of its final level before the ramp ends
+   at the five corners (ramp bench).
+
+Timer too short hot after the headroom wait
+   With ct at 1 pF the timer ran about 4 us after rdy rose at ss, 3.0 V, 125 C with fast
+   passives, because the PTAT charging current is largest there. vbpr was still 16 mV off when
+   start fell, and vout crept back over about 25 us (start-up 38.9 us against 30.3 us before).
+   ct is now 2 pF, and the start-up bench reads 31.0 us there and 17 to 27 us at the other
+   corners.
+
+Bias cascodes in triode
+   The core's cascodes took their gate from a strong-inversion diode, which left them 10 mV of
+   drain-source voltage at tt and 1 mV at ff, 3.6 V, 125 C. MP1 and MP2 then sat at unequal
+   drain voltages (0.33 V and 0.67 V at ff_hot), and the gm tracking error grew from 1.2% to
+   3.4%. MP1's source-gate voltage is only 0.33 V at ff and 125 C, which leaves no room for
+   MP1 and a cascode both in saturation. MP1 is now a plain diode, and MP2's cascode is biased
+   by a stack that copies R_B, MP1 and the cascode, so that MP2 sees MP1's drain-source voltage
+   within 8 mV. The bias bench reads a gm tracking error of 1.4% at tt, and the restart bench
+   reads the cascode 1.3 V or more above vdss at the five corners.
+
+Operating point lost at -40 C
+   Two versions of the new start-up stopped the whole filter's operating point in hand runs,
+   with every node at nan in the transient operating point. A hold device that pulled ct down
+   against the start latch did so at ff, 3.6 V and fs, 3.0 V, both at -40 C, and at tt, 3.45 V,
+   0 C. It was replaced by a switch in ct's charging path. A pull-up chain of PMOS of l = 100 um
+   did so at ss, ff and fs at -40 C, and ten devices of l = 30 um with a similar total length do
+   not. After both changes hand runs found the operating point at the five corners and the ten
+   crossings.
 
 Gain stage and follower
 -----------------------
@@ -245,6 +298,53 @@ Start-up bench stopped at tt
    stopped at the same point. With the follower widened (the next netlist) the bench ran to
    its end at tt and at seven more corners and crossings in hand runs, but the cause was not
    found, so the step is fragile. The bench keeps its 50 ns step and gear integration.
+
+Ramp bench stopped at tt
+   The 1 ms ramp bench stopped with "timestep too small" at 529 us of a tt run, while vout was
+   climbing towards the supply at 1.75 V. Hand runs with rshunt=1e12, chgtol=1e-16 or trtol=1
+   each ran to the end. chgtol=1e-16 went into the options of every bench, since it only
+   tightens the charge tolerance, and the ramp bench then ran at the five corners.
+
+Ramp bench stopped at the crossings
+   With both ramp copies the bench stopped with "timestep too small" at ff, 3.0 V, -40 C with
+   slow passives (4.91 ms into the 10 ms ramp), and in the 1 ms copy at sf, 3.0 V, -40 C and at
+   tt, 3.45 V, 0 C (make crossings). Below about 2.3 V of supply the filter's nodes jumped by
+   hundreds of millivolts within a few microseconds. The sources sat at vref from the start of
+   the ramp, so the input pin was above the supply for most of it, and near 1.5 V the drain
+   switches of the code group that is on have too little gate drive to pass Mp1's current, so
+   the nodes between them floated. The bench's sources now scale with their supplies and reach
+   vref as the ramps end. With the 10 Pohm node shunt of the next notes, hand runs at those
+   three crossings, at fs, 3.0 V, -40 C and at tt ran to the end.
+
+Pull-up chain nodes stopped start-up runs
+   A review deck of the bias alone stopped with "timestep too small" in 16 of 102 power-up runs.
+   The inner nodes of the start-up chain had no wire load and carry only tens of picoamperes
+   below about 2.2 V, and the solver put them at -0.54 V just before it stopped. With the
+   block's 5 fF estimate on each, none of the same runs stopped. The start-up bench at fs,
+   3.0 V, -40 C, which had stopped in make crossings, then ran to the end in a hand run.
+
+Operating point fallback left the bias half started
+   In 2 of 90 review operating points of the bias (ss and sf, 27 C, 3.0 V) gmin and source
+   stepping failed, and ngspice's 10 us transient fallback reported success with the core at
+   0.074 uA instead of 0.6 uA and start still high. Every bench now sets a 300 us fallback
+   (optran in the sign-off configuration's init lines), after which the review deck found the
+   running point in both cases.
+
+Operating point lost under mismatch
+   In a 200-sample mismatch run of the ac bench at tt, samples 92 and 150 lost the operating
+   point and its transient fallback, with every node at nan. A shunt of 1 Tohm from every node
+   to ground found both points but moved sample 92's cutoff from 0.934 to 0.911 MHz, because the
+   filtered lines sit behind tens of megohms. A shunt of 10 Pohm (rshunt=1e16 in the options of
+   every bench) found both at 0.934 and 0.959 MHz, the values with 0.1 Pohm, and is kept.
+
+Restart bench operating point
+   The first restart bench held the core off through the operating point with an ideal switch
+   on nd. With the core off most nodes carry no current, and that operating point went to nan.
+   With 1 Tohm from every node to ground it ran at the five corners but stopped again at tt,
+   3.45 V, 0 C (make crossings). The bench now starts from the running operating point and
+   clamps nd from 2 us to 101 us with a bench NMOS whose gate moves over 1 us, because an ideal
+   switch stopped the run as it closed. The R_B drop reads 0.04 to 0.13 mV at the end of the
+   clamp against 83 mV when the core runs, so the core is off.
 
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its

@@ -96,13 +96,21 @@ on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
 `make plots` redraws the datasheet's curves and needs matplotlib as well
 (`python3 -m pip install matplotlib`).
 
+Two longer runs stay outside CI. `make crossings` runs the short benches and every block bench
+at the ten crossings of process, supply, temperature and passives that the five sign-off
+corners do not reach (crossings/gursk.crossings.toml) and writes doc/crossings.rst, failures
+too. `make mismatch` runs 200 fixed-seed mismatch samples of the ac bench at tt and writes
+doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q. Both take
+`JOBS=N` for the number of simulations run at once (6 by default).
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
 | tb/ | One ngspice deck a figure of the specification, a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
-| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, and the results table of a sign-off run |
+| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, and the crossings and mismatch reports |
+| crossings/ | The crossing corners, a configuration that only `make crossings` uses |
 | signoff/ | The sign-off configuration, the locked limits and the open list |
-| doc/ | Datasheet with its curves (made by `make plots`), design review and design notes |
+| doc/ | Datasheet with its curves (made by `make plots`), design review, design notes, and the generated crossings and mismatch reports |
 | tests/ | Tests of the scripts, with their inputs in tests/cases/ |

@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Passband gain, input to output, code 4 | at least 3.5, at most 4.5 | 3.871 | dB | fs_3v0_m40 | 3.871 | 3.871 | met on the schematic |
+| Cutoff (-3 dB) at code 4, untrimmed | at least 0.7, at most 1.3 | 0.8213 | MHz | fs_3v0_m40 | 0.8213 | 0.8213 | met on the schematic |
+| Attenuation at 30 MHz against the passband, code 4
