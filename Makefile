@@ -10,7 +10,7 @@ JOBS    ?= 6
 
 # Crossing corners, outside CI
 CROSSINGS_CONFIG  := crossings/gursk.crossings.toml
-CROSSINGS_BENCHES ?= ac thd codes step startup restart ramp bias_block ref_block fres_block gain_block buf_block sel_block
+CROSSINGS_BENCHES ?= ac thd codes step startup restart ramp ramp10 bias_block ref_block fres_block gain_block buf_block sel_block
 CROSSINGS_CORNERS := $(shell $(PYTHON) scripts/crossings_report.py --list-corners --config $(CROSSINGS_CONFIG) 2>/dev/null)
 
 .PHONY: all check deps plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean

@@ -1,0 +1,43 @@
+* gursk start-up from a 10 ms supply ramp, code 4
+.include spice/gursk.spice
+
+* Supply ramp and code pin
+vddm vddm 0 dc {vdd} pwl(0 0 10m {vdd})
+rs2m vddm sel2m 1k
+
+* Source on vref, 1 kohm, and load
+* The source scales with the supply and reaches vref as the ramp ends. A source held at vref
+* from the start drove the input pin above the supply for most of the ramp.
+esigm srcm 0 vddm 0 0.33
+rsrcm srcm vinm 1k
+xms vinm voutm vrefm 0 0 sel2m vddm 0 gursk
+cloadm voutm 0 2p
+
+.control
+set num_threads=1
+
+* Tighten the step control
+* With trtol at its default the slow ramps stopped with "timestep too small" at ss_cold.
+option trtol=3
+
+* Centre the source on the settled vref at the end of the ramp
+op
+let ratiom = v(vrefm)/v(vddm)
+alter esigm gain = ratiom
+
+* Settle is the last time vout is 5 mV off its final level
+tran 1u 10.16m 0 2u
+meas tran finalm avg v(voutm) from=10.15m to=10.16m
+let errm = abs(v(voutm) - finalm)
+meas tran lastm when errm=5m cross=last
+meas tran releasem when v(xms.start)=0.5 fall=last
+meas tran release_vdd find v(vddm) at=releasem
+let ramp_settle_us = 1e6*(lastm - 10m)
+
+* A bench already inside the band when the ramp ends has settled at zero
+if ramp_settle_us < 0
+  let ramp_settle_us = 0
+end
+echo "ramp_settle_us = $&ramp_settle_us"
+.endc
+.end
