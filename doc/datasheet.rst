@@ -8,7 +8,7 @@ on-chip rppd resistor and the MIM capacitors rather than the MOS thresholds.
 
 Every figure here is from simulation of the schematic with estimated wire loads. None is from
 an extracted layout, because the core is not drawn yet. The tables come from the
-``signoff run signoff/gursk.toml`` that ``.ci/run`` made on a clean clone of commit 2e39617
+``signoff run signoff/gursk.toml`` that ``.ci/run`` made on a clean clone of commit e8d16a5
 (SIGNOFF OPEN, five corners), and the curves from ``make plots`` (``signoff sim``, tt, 3.3 V,
 27 C). Where a figure comes from another run, the text names it.
 
@@ -49,64 +49,64 @@ static inputs and must be held at full CMOS levels.
      - 6
      - 7
    * - tt
-     - 0.564
-     - 0.667
-     - 0.769
-     - 0.867
-     - 0.965
-     - 1.058
-     - 1.151
-     - 1.240
+     - 0.565
+     - 0.669
+     - 0.770
+     - 0.869
+     - 0.967
+     - 1.061
+     - 1.153
+     - 1.243
    * - ss_cold
-     - 0.463
-     - 0.550
-     - 0.634
-     - 0.717
-     - 0.798
-     - 0.876
-     - 0.954
-     - 1.029
+     - 0.465
+     - 0.552
+     - 0.637
+     - 0.719
+     - 0.801
+     - 0.880
+     - 0.957
+     - 1.032
    * - ff_hot
-     - 0.708
-     - 0.836
-     - 0.961
-     - 1.083
-     - 1.204
-     - 1.319
-     - 1.432
-     - 1.542
+     - 0.698
+     - 0.825
+     - 0.948
+     - 1.068
+     - 1.187
+     - 1.301
+     - 1.412
+     - 1.520
    * - ss_hot
-     - 0.475
-     - 0.562
-     - 0.647
-     - 0.730
-     - 0.813
-     - 0.892
-     - 0.970
-     - 1.046
+     - 0.471
+     - 0.558
+     - 0.643
+     - 0.725
+     - 0.807
+     - 0.886
+     - 0.963
+     - 1.039
    * - ss_hot_bcs
-     - 0.692
-     - 0.817
-     - 0.939
-     - 1.058
-     - 1.178
-     - 1.291
-     - 1.402
-     - 1.509
+     - 0.686
+     - 0.810
+     - 0.932
+     - 1.050
+     - 1.168
+     - 1.280
+     - 1.390
+     - 1.497
 
 The steps are nearly equal in frequency, about 0.1 MHz at tt, and the span from code 0 to
 code 7 is 2.18 to 2.22, below the unit ratio of 2.4. The device capacitance of the units that
 are on grows with the code, and the 1 kohm source and the follower's output resistance weigh
 more at high codes. The codes bench takes each cutoff 3 dB below the gain at 100 kHz, while the
-ac bench takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 0.965 MHz here and
-0.947 MHz in the electrical characteristics at tt, and the difference is the passband droop.
+ac bench takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 0.967 MHz here and
+0.949 MHz in the electrical characteristics at tt, and the difference is the passband droop.
 
 A code change glitches the output briefly. The switched units keep their Mn3 on the resistors'
 mid node and dump their Mp1 current there when off, so the bias lines carry no charge from a
-change. From code 0 to code 7 (``signoff sim`` of the codechange bench, schematic) the output
-moves by 39 to 66 mV and is back within 5 mV of its new level 0.4 to 0.6 us after the change
-at tt, ss_cold, ff_hot and ss_hot_bcs. The Mn3 line moves by 0.13 mV at most, so every unit
-current and the cutoff hold their steady values right after the change.
+change. From code 0 to code 7 (``signoff sim`` of the codechange bench on commit e8d16a5,
+schematic) the output moves by 39 to 66 mV and is back within 5 mV of its new level 0.4 to 0.6
+us after the change at tt, ss_cold, ff_hot and ss_hot_bcs. The Mn3 line moves by 0.13 mV at
+most, so every unit current and the cutoff hold their steady values right after the change.
 
 .. figure:: response.png
 
@@ -119,6 +119,82 @@ of the follower bench). If your ADC samples fast enough to fold signals from abo
 attenuation there. The project's 30 MHz row (53 dB) is missed by about 25 dB and stays on the
 open list.
 
+Power-up
+--------
+
+gursk needs no enable or reset. The bias core starts by itself whenever it carries no current,
+from a supply ramp or with the supply already up, and the start-up circuit draws 0.09 to
+0.25 uA once the core runs. While the internal ``start`` signal is high, bypasses short the
+filters of the three bias lines so that they charge quickly. A timer then releases ``start``,
+25 us after a 1 us ramp at tt in the bias block bench, but only once a copy of the reference's
+signal-level branch shows that the supply leaves the reference enough headroom. On fast ramps the timer
+also waits while the supply still rises faster than about 20 V/ms. On slower ramps ``start``
+falls before the ramp ends, at 2.3 to 2.8 V of supply, where every bias line can already reach
+its final value, so the output is settled when the supply arrives. At the ten crossings of
+doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps.
+
+.. list-table:: Time from the event until ``vout`` holds within 5 mV of its final level (us)
+   :header-rows: 1
+
+   * - Event
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ss_hot_bcs
+   * - Restart, core held off with the supply up
+     - 12.2
+     - 13
+     - 12.1
+     - 19.9
+     - 23.7
+   * - 1 us ramp
+     - 19.8
+     - 24
+     - 17.5
+     - 27.8
+     - 31.5
+   * - 50 us ramp
+     - 4.4
+     - 10.8
+     - 0
+     - 15.1
+     - 15.6
+   * - 1 ms ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 10 ms ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Supply when ``start`` fell, 1 ms ramp (V)
+     - 2.40
+     - 2.48
+     - 2.52
+     - 2.66
+     - 2.83
+   * - Supply when ``start`` fell, 10 ms ramp (V)
+     - 2.34
+     - 2.36
+     - 2.51
+     - 2.65
+     - 2.82
+
+Each figure is from the same ``signoff run`` as the tables below (schematic), with the input
+centred on ``vref``. In the restart case the core is clamped off by the testbench from 2 us to
+101 us with the supply steady, and the time counts from the release. On the 1 ms and 10 ms
+ramps the source rises with the supply, and a zero means that ``vout`` was already settled when
+the ramp ended. When the core stops, as in the restart case, ``start`` is raised again. A dip
+of the supply that leaves the core running does not raise it, and the line filters then hold
+the bias lines through it. A review deck of the bias with a stand-in reference saw ``vbp`` back
+within 0.1 mV 50 us after dips to 2.2, 1.5, 0.8 and 0.3 V. Dips were not simulated on the whole
+filter.
+
 Electrical characteristics
 --------------------------
 
@@ -129,14 +205,17 @@ names each row of the sign-off, and the README gives their limits.
 
 .. include:: results.rst
 
-The rows mean the following. The cutoff is the -3 dB point against the gain at 10 kHz, and q
-is the pole Q from a second-order fit of the response between fc/20 and 1.2 fc. The noise is
+The rows mean the following. The cutoff is the -3 dB point against the gain at 10 kHz, and q is
+the pole Q from a second-order fit of the response between fc/20 and 1.2 fc. The noise is
 integrated from 10 Hz to 10 MHz. THD is for a 200 mVpp input at 100 kHz. The function row is
 the rejection of a 4 MHz tone against a 100 kHz tone from power-up, the stability row the
 overshoot of a 20 mV step at code 7, and the startup row the time from the end of the supply
 ramp until ``vout`` holds within 5 mV. The supply row is the largest of the eight codes at tt.
 unit_current is the worst unit of both resistors against the replica that sets the Mn3 line,
-over the eight codes. Gain under mismatch is 30 fixed-seed samples at tt.
+over the eight codes. The three mismatch rows (gain, cutoff and Q) each hold 30 fixed-seed
+samples at tt. The restart, ramp_1ms and ramp_10ms rows are the power-up cases above, and the
+saturation row is the least margin above vdss of the bias and reference cascodes and of the
+bias core's MP2.
 
 Of the 156 uV of output noise at tt, the gain stage gives 119 uV, R2 71 uV, the reference
 56 uV, R1 32 uV, the follower 25 uV, the bias 13 uV and the 1 kohm source 6 uV (noise bench,
@@ -146,3 +225,49 @@ same run). PSRR is the stretch goal of the specification, about 30 dB against 40
 
    Output noise density at code 4. Below about 1 kHz the density rises as 1/f, so flicker
    noise dominates there.
+
+Mismatch
+--------
+
+``make mismatch`` ran 200 fixed-seed mismatch samples of the ac bench at tt, code 4, on the
+schematic of commit 0b65f66, whose circuits and ac bench are those of commit e8d16a5
+(doc/mismatch.rst holds the full table). Every sample met the
+specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst sample
+     - Margin to the limit
+   * - Passband gain
+     - 3.983 dB
+     - 0.023 dB
+     - 3.916 dB
+     - 0.42 dB
+   * - Cutoff
+     - 0.952 MHz
+     - 0.023 MHz (2.4%)
+     - 0.881 MHz
+     - 0.18 MHz
+   * - Pole Q
+     - 0.706
+     - 0.0024
+     - 0.699
+     - 0.027
+
+Mismatch spreads the cutoff by 2.4% (one sigma) on top of the corners. A review deck of one
+resistor read the same sigma, 2.4%, for the unit current copied from the bias line.
+
+Crossings
+---------
+
+``make crossings`` ran the short benches and every block bench at ten crossings of process,
+supply, temperature and passives that the five corners do not reach (doc/crossings.rst, on the
+circuits and benches of commit e8d16a5). Every row is met there except the 30 MHz stopband,
+which is missed at every corner as well. At fs, 3.0 V, -40 C the resistors' mid node clears
+Mn3's saturation by 0.128 V at the 100 mV signal peak, less than the 0.15 V that the design
+keeps elsewhere, and THD there is -59.1 dBc. The cutoff spans 0.79 to 1.15 MHz over the
+crossings.

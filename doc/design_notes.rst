@@ -176,8 +176,8 @@ Core stayed off with the supply up
    same capacitor gave under 1 nA, and the core came up late, near 1.3 V of supply. A chain of
    long PMOS with their gates on vss now lifts sx whenever the core carries no current, and the
    running core pulls sx down through a mirror four times its own current. The restart bench
-   clamps the core off with the supply up and reads 9.6 us to settle at tt (signoff sim,
-   schematic).
+   clamps the core off with the supply up, and the output settles 12.2 us after the release at
+   tt and 23.7 us at ss_hot_bcs (sign-off run of commit e8d16a5, schematic).
 
 Release before the ramp ended
    The start timer counted from the core's start and was held only while the supply rose
@@ -190,14 +190,14 @@ Release before the ramp ended
    fell at 1.34 V. The copy now sources its current against a mirror of the core current, which
    reads not ready whenever the copy carries nothing. On 1 ms and 10 ms ramps start now falls
    at 2.3 to 2.8 V of supply, and vout is inside 5 mV of its final level before the ramp ends
-   at the five corners (ramp bench).
+   at the five corners (ramp and ramp10 benches).
 
 Timer too short hot after the headroom wait
    With ct at 1 pF the timer ran about 4 us after rdy rose at ss, 3.0 V, 125 C with fast
    passives, because the PTAT charging current is largest there. vbpr was still 16 mV off when
    start fell, and vout crept back over about 25 us (start-up 38.9 us against 30.3 us before).
-   ct is now 2 pF, and the start-up bench reads 31.0 us there and 17 to 27 us at the other
-   corners.
+   ct is now 2 pF, and the start-up bench reads 31.5 us there and 17.5 to 27.8 us at the other
+   corners (sign-off run of commit e8d16a5).
 
 Bias cascodes in triode
    The core's cascodes took their gate from a strong-inversion diode, which left them 10 mV of
@@ -316,6 +316,14 @@ Ramp bench stopped at the crossings
    vref as the ramps end. With the 10 Pohm node shunt of the next notes, hand runs at those
    three crossings, at fs, 3.0 V, -40 C and at tt ran to the end.
 
+Two ramp copies in one deck stopped in CI
+   The ramp bench with its 1 ms and 10 ms copies in one deck stopped with "timestep too small"
+   at 7.88 ms at ss_cold in the whole sign-off run of commit 0b65f66, though it had run at every
+   crossing by hand. A hand run of the same deck passed with trtol=3, with a 1 us step limit,
+   and with the 10 ms copy alone, which also took 53 s against 141 s. The copies are now two
+   decks, ramp and ramp10, each with trtol=3, and both ran to the end at the five corners and
+   the ten crossings (``signoff sim`` of the crossings configuration).
+
 Pull-up chain nodes stopped start-up runs
    A review deck of the bias alone stopped with "timestep too small" in 16 of 102 power-up runs.
    The inner nodes of the start-up chain had no wire load and carry only tens of picoamperes
@@ -343,8 +351,9 @@ Restart bench operating point
    With 1 Tohm from every node to ground it ran at the five corners but stopped again at tt,
    3.45 V, 0 C (make crossings). The bench now starts from the running operating point and
    clamps nd from 2 us to 101 us with a bench NMOS whose gate moves over 1 us, because an ideal
-   switch stopped the run as it closed. The R_B drop reads 0.04 to 0.13 mV at the end of the
-   clamp against 83 mV when the core runs, so the core is off.
+   switch stopped the run as it closed. The R_B drop reads under 0.4 mV at the end of the clamp
+   at the five corners and the ten crossings, against 83 mV at tt when the core runs, so the
+   core is off.
 
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its

@@ -5,10 +5,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases by hand and with small nodal solutions. A second reading of the plan added cases A to C.
 Runs of the project's own benches at corners that CI did not yet run added cases D to L, and a
 fresh review of the changed resistor, reference, select and gain-stage netlists, with its own
-decks and bench stand-ins for the bias and the follower, added cases M to T. The table keeps
+decks and bench stand-ins for the bias and the follower, added cases M to T. Runs of the whole
+filter from a held-off core and from slow ramps added cases U to X, and a fresh review of the
+changed bias and resistor netlists, with stand-ins for the reference and the gain stage, added
+cases Y to AC. The table keeps
 each finding with its failing case, its severity, the fix that went into the design (or the
 reason for none) and the run that covers it. Present results are from the ``signoff run`` on the
-schematic at five corners that fills the results table of the README (commit 2e39617), unless
+schematic at five corners that fills the results table of the README (commit e8d16a5), unless
 the entry names a block bench or a hand run.
 
 .. list-table::
@@ -68,13 +71,13 @@ the entry names a block bench or a hand run.
      - Breaks start-up
      - A start signal closes a bypass across each filter resistor until the core has settled.
      - startup row, fast and slow ramps
-     - 12.6 to 30.3 us; met
+     - 17.5 to 31.5 us; met
    * - 7
      - The cutoff budget did not close by its own arithmetic.
      - No margin
      - Budget rebuilt. The capacitors were then sized on the simulated circuit (6.5 pF each).
      - cutoff row
-     - 0.78 to 1.18 MHz; met
+     - 0.79 to 1.17 MHz; met
    * - 8
      - The gain budget left out the ladder loss 8(gds1 + gds3)/gm2 and the follower's spread.
      - Breaks gain with short sources
@@ -92,7 +95,7 @@ the entry names a block bench or a hand run.
      - Misses the stretch row
      - Long-channel Mp1; the vbn filter resistors' gates moved off vdd.
      - psrr row (stretch)
-     - 29.7 to 31.6 dB; missed, printed
+     - 29.7 to 31.5 dB; missed, printed
    * - A
      - C1 feeds the input straight to vout above a few MHz, where only the follower's output
        resistance holds it. The 4 MHz test tone sits near the notch where the two paths
@@ -102,7 +105,7 @@ the entry names a block bench or a hand run.
        supply limit.
        Stopband rows at 10 and 30 MHz were added at every corner.
      - stopband_10mhz and stopband_30mhz rows
-     - 35.5 to 43.2 dB at 10 MHz (met); 26.9 to 28.4 dB at 30 MHz (missed, listed)
+     - 35.5 to 42.8 dB at 10 MHz (met); 26.9 to 28.3 dB at 30 MHz (missed, listed)
    * - B
      - The follower's current source on vbp has Mp1's overdrive, which grows to about 0.75 V at
        125 C. At ss, 3.0 V and 125 C it leaves saturation at the signal peak.
@@ -130,7 +133,7 @@ the entry names a block bench or a hand run.
      - The four PMOS of the gain stage were made six times wider, into moderate inversion, which
        lifts node z by about 0.2 V.
      - gain and thd rows at ss_hot
-     - 4.09 dB, -59.3 dBc; met
+     - 4.09 dB, -59.0 dBc; met
    * - E
      - At ss, 3.0 V, 125 C with fast passives the gain was -1.6 dB, THD -13.3 dBc, start-up 85 us
        and the 10 MHz attenuation 33.8 dB. Cell 2's input was in triode, and after start fell vbpr
@@ -139,7 +142,7 @@ the entry names a block bench or a hand run.
      - Wider gain-stage PMOS (case D); the vbpr filter resistor's well on its own source; the start
        timer capacitor doubled to 1 pF.
      - gain, thd, startup and stopband_10mhz rows at ss_hot_bcs
-     - 4.09 dB, -57.0 dBc, 30.3 us, 41.6 dB; met
+     - 4.10 dB, -58.0 dBc, 31.5 us, 41.4 dB; met
    * - F
      - Gain stage block bench at ss, 3.0 V, 125 C: k' = 1.34 against 1.60 at tt, with its ideal
        PTAT bias.
@@ -147,7 +150,7 @@ the entry names a block bench or a hand run.
      - As case D. The input NMOS moved to l = 1 um, whose velocity saturation offsets its approach
        to moderate inversion when cold, so k' holds within about 2% over the corners.
      - gain row at every corner; gain_block
-     - Gain 3.88 to 4.14 dB over the five corners; worst distance from a limit 0.36 dB, 0.44 dB
+     - Gain 3.88 to 4.14 dB over the five corners; worst distance from a limit 0.36 dB, 0.42 dB
        over the 30 samples
    * - G
      - A second-order fit of the response at tt gave Q = 0.57 at code 0 and 0.63 at code 4, against
@@ -156,7 +159,7 @@ the entry names a block bench or a hand run.
      - Off Mp2 gates moved to their own source (case H). C1 is about 6% larger than C2 (4 x 2.5 pF
        against 4 x 2.37 pF), which sets Q against the device capacitance on n1 and n2.
      - q row at every corner (code 4), q_codes row at tt (every code)
-     - Q 0.699 to 0.722 at code 4; within 0.96% of 0.707 at every code at tt; met
+     - Q 0.699 to 0.722 at code 4; within 0.95% of 0.707 at every code at tt; met
    * - H
      - The cutoff grew faster than 5 + code (span 3.33 at tt against 2.4), because an off unit's Mp2
        had its gate on vdd and its well on the terminal and hung its whole gate on n1 or n2.
@@ -173,14 +176,14 @@ the entry names a block bench or a hand run.
      - The code-dependent part was removed (case H). The rest, which grows with the units that are on,
        is designed for: C1 and C2 were resized on the simulated circuit to 10.0 and 9.5 pF.
      - cutoff, q and codes rows
-     - Cutoff 0.78 to 1.18 MHz; met
+     - Cutoff 0.79 to 1.17 MHz; met
    * - J
      - At fs, 3.0 V, -40 C the resistor's mid node is 0.128 V above Mn3's saturation with the 100 mV
        peak, against the 0.15 V rule.
      - Margin short at a crossing
-     - Not fixed yet. The crossings run is not built.
-     - crossings on the open list
-     - Open
+     - Not fixed. Listed on the open list (mid_margin), see case AA.
+     - make crossings (fres_block margin_v, thd)
+     - 0.128 V, THD -59.1 dBc, every row met at that crossing; open
    * - K
      - At ff, 3.6 V, 125 C the off groups' gate switches leaked into the filtered vbn line, which sat
        15.8 mV low at code 0, so each unit carried 9% less than the replica and the cutoff fell 2 to
@@ -195,8 +198,8 @@ the entry names a block bench or a hand run.
        leakage of case K.
      - Cutoff margin lost at a crossing
      - As case K.
-     - unit_current row; the crossings run is not built
-     - Not rerun at that crossing; open under crossings
+     - unit_current row; make crossings
+     - Cutoff 0.799 MHz and worst unit 0.14% at that crossing (make crossings); met
    * - M
      - After a code change an off unit's Mn3, in triode at zero drain voltage, pinched its channel
        when switched on and kicked vbn by about 3 mV a unit. A change from code 0 to 7 at tt left
@@ -204,7 +207,8 @@ the entry names a block bench or a hand run.
        review's deck.
      - Cutoff wrong for milliseconds after a code change
      - Every Mn3 stays on mid at every code, and an off unit's Mp1 feeds mid through a PMOS switch.
-       This change was not reviewed again (open list, fres_review).
+       The fresh review that added cases Y to AC found no fault in code changes (vout within 5 mV
+       0.7 us after 3 to 4 and 0 to 7, vbn kicked by 0.8 mV at most).
      - codechange bench (0 to 7)
      - vbn step 0.02 mV at tt (signoff sim of codechange, schematic)
    * - N
@@ -231,7 +235,7 @@ the entry names a block bench or a hand run.
      - Misses the stretch row
      - None; PSRR is a stretch goal.
      - psrr row (stretch)
-     - 29.7 to 31.6 dB; missed, printed
+     - 29.7 to 31.5 dB; missed, printed
    * - Q
      - The comments on the vbn filter gave 15 Mohm into 20 pF. The long NMOS sit near threshold, at
        45 to 350 Mohm into 10 to 12 pF.
@@ -259,3 +263,87 @@ the entry names a block bench or a hand run.
      - Comment corrected.
      - Read
      - Corrected
+   * - U
+     - With the supply steady and the bias core held off through the operating point by a bench
+       clamp released at 1 us, the core was still off 10 ms later at tt (91 uA drawn, vout at
+       1.33 V). The start-up acted only through the supply ramp's displacement current, so the
+       zero-current state was stable once the supply was up.
+     - Breaks start-up after any supply history but a clean ramp
+     - A pull-up chain lifts sx whenever the core carries no current, and xms feeds nd until the
+       core conducts. The running core holds sx near vss.
+     - restart row at every corner (core clamped off from 2 to 101 us with the supply up)
+     - 12.2 to 23.7 us at the five corners; 8.6 to 19.7 us at the ten crossings (make crossings); met
+   * - V
+     - On a 1 ms supply ramp the start timer released before the ramp ended, and vout settled
+       231 us (tt) to 307 us (ss_cold) after the ramp's end.
+     - Breaks start-up on slow ramps
+     - A headroom detector in the bias copies the reference's branch A at two to three times its
+       density and lets the timer run only while the copy carries 91% of the core current. The
+       timer capacitor is 2 pF. On ramps slower than about 20 V/ms start now falls before the
+       ramp ends, at 2.3 to 2.8 V of supply, where every line can already reach its final value.
+     - ramp_1ms and ramp_10ms rows at every corner; startup row (1 us and 50 us)
+     - vout inside 5 mV before the ramp ended (0 us) at the five corners and the ten crossings; start fell at 2.34 to 2.83 V, and 2.05 to 2.60 V at the crossings; startup row 17.5 to 31.5 us; met
+   * - W
+     - The bias cascodes xmpc1 and xmpc2 had 10 mV of drain-source voltage at tt and 1 mV at
+       ff_hot. MP1 and MP2 sat at 0.33 V and 0.67 V at ff_hot, and the gm tracking error grew
+       from 1.2% to 3.4%. The comment gave them 0.5 V.
+     - Degrades the bias over supply and corner
+     - MP1's cascode is removed, because MP1 has only 0.33 V of source-gate voltage at ff and
+       125 C. MP2's cascode takes its gate from a stack that copies R_B, MP1 and the cascode, so
+       MP2 sees MP1's drain-source voltage within 8 mV (hand runs at tt, ss_cold and ff_hot).
+       Comments rewritten.
+     - saturation row at every corner (least margin of the cascodes and MP2); bias_block
+       (gm tracking)
+     - Least margin 0.20 V (MP2 at ff_hot), cascodes 0.45 V or more above vdss; 0.19 V or more at the crossings; gm tracking error 1.4% at tt (bias_block, signoff sim); met
+   * - X
+     - The reference's branch C cascode (xmcc) held the Mn3 copies at 0.38 V against the
+       resistors' mid at 0.59 V at tt, not at the mid level that its comment claimed, with
+       0.133 V of saturation margin at fs and ff, 3.0 V, -40 C.
+     - Comment wrong, margin short at crossings
+     - The cascode gate already came from a unit into a cascode replica stacked on an Mn3
+       diode (case N), which puts the copies at vbn, the replica's drain level. The comment says
+       so, and the restart bench prints how far md sits from vbn.
+     - saturation row; restart bench (mid_offset_mv); make crossings
+     - md within 3.6 mV of vbn and xmcc 0.45 V or more above vdss at the five corners; md within 3.5 mV of vbn at the ten crossings
+   * - Y
+     - In a fresh review of the changed bias, power-up runs of the bias alone stopped with
+       "timestep too small" in 16 of 102 cases. The start-up chain's inner nodes had no wire
+       load and carry only tens of picoamperes at low supply.
+     - A start-up bench could fail to run
+     - The block's 5 fF estimate on each inner node. None of the same runs stopped.
+     - startup, ramp and restart rows; make crossings
+     - Every start-up bench ran to its end at the five corners and the ten crossings
+   * - Z
+     - In the same review 2 of 90 operating points of the bias lost gmin and source stepping,
+       and ngspice's 10 us transient fallback returned a half-started core (0.074 uA against
+       0.6 uA) with no error. In the 200-sample mismatch run 2 samples lost the operating point
+       altogether.
+     - Figures from a wrong operating point
+     - A 300 us fallback (optran) and a 10 Pohm shunt on every node in every bench's options.
+     - Every bench; make mismatch
+     - Every bench found its operating point at the five corners and the ten crossings and in all 200 mismatch samples. At ss_cold the func and startup benches reached it only through the 300 us fallback (a note of the sign-off run), and their settled output equals that of the other start-up benches there
+   * - AA
+     - At fs, 3.0 V and 3.6 V, -40 C, code 7, the resistor's mid node sits 0.118 V above Mn3's
+       saturation with the 100 mV peak, against the 0.15 V rule (review deck). The ladder's
+       incremental gain is 0.969 at -0.1 V and 0.983 at +0.1 V, about -55 dBc of second harmonic
+       from the ladder alone.
+     - Margin short at a crossing, THD within its limit
+     - Not fixed. A wider Mn3 or a higher vref would restore the margin, at a cost in vbn
+       coupling or in the gain stage's headroom. Listed on the open list with its figure.
+     - make crossings (fres_block margin_v, thd)
+     - 0.128 V at fs, 3.0 V, -40 C in make crossings, THD -59.1 dBc there; open (mid_margin)
+   * - AB
+     - The vbp filter's comment gave a corner of 2.4 to 3.2 kHz. A review deck read 0.78 kHz
+       (ss, 125 C, 3.0 V) to 9.8 kHz (ff, -40 C, 3.6 V), which leaves the noise budget's 10 kHz
+       with 2% to spare.
+     - Comment wrong
+     - Comment corrected.
+     - bias_block (filter_khz)
+     - 3.18 kHz at tt
+   * - AC
+     - The cutoff budget has no line for mismatch. In a review deck the unit current copied
+       from vbp has a sigma of 2.4% at tt.
+     - Cutoff margin under mismatch unknown
+     - Cutoff and Q rows under mismatch, and a 200-sample run of the ac bench.
+     - cutoff_mismatch and q_mismatch rows (30 samples at tt); make mismatch (200 samples)
+     - 200 samples: cutoff 0.881 to 1.025 MHz, sigma 2.4%; Q 0.700 to 0.711 (make mismatch); 30-sample rows met
