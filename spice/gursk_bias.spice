@@ -98,10 +98,11 @@ xmbleed2 b1 nd vss vss sg13_hv_nmos w=0.5u l=10u
 * Hold ct until the reference has headroom
 * One unit feeds a copy of the reference's branch A, whose diodes run at two to three times the
 * density of the real ones and so sit higher. The copy's current is mirrored onto rdy against
-* 91% of the core current, and ct charges through xmtg only while rdy is high. On a slow ramp rdy
-* rises at 2.4 to 2.8 V over the five corners, above the supply at which the reference's units
-* leave saturation and its unfiltered lines still move with the supply. While vbp is still
-* coming down after the core starts, the copy carries nothing and ct waits as well.
+* 91% of the core current, and ct charges through xmtg only while rdy is high. On a slow ramp
+* start then falls at 2.3 to 2.8 V of supply over the five corners, above the supply at which
+* the reference's units leave saturation and its unfiltered lines still move with the supply.
+* While vbp is still coming down after the core starts, the copy carries nothing and ct waits
+* as well.
 xmdu da vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmdp dr dr da vdd sg13_hv_pmos w=4u l=0.5u                 $ xmap at 2.9 times its density
 xmdn dr dr vss vss sg13_hv_nmos w=1.5u l=56u               $ xman at twice its density
