@@ -119,7 +119,7 @@ doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
-| tb/ | One ngspice deck a figure of the specification, a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
+| tb/ | One ngspice deck a figure of the specification or a project row (restart, ramp and ramp10 for power-up), a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
 | scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, and the crossings and mismatch reports |
 | crossings/ | The crossing corners, a configuration that only `make crossings` uses |
 | signoff/ | The sign-off configuration, the locked limits and the open list |
