@@ -124,7 +124,7 @@ Power-up
 
 gursk needs no enable or reset. The bias core starts by itself whenever it carries no current,
 from a supply ramp or with the supply already up, and the start-up circuit draws 0.09 to
-0.25 uA once the core runs. While the internal ``start`` signal is high, bypasses short the
+0.25 uA once the core runs (hand runs at the five corners). While the internal ``start`` signal is high, bypasses short the
 filters of the three bias lines so that they charge quickly. A timer then releases ``start``,
 25 us after a 1 us ramp at tt in the bias block bench, but only once a copy of the reference's
 signal-level branch shows that the supply leaves the reference enough headroom. On fast ramps the timer

@@ -172,25 +172,26 @@ Core stayed off with the supply up
    The first start-up acted only through the supply ramp's displacement current in a 0.2 pF
    capacitor. With the supply steady and the core held off through the operating point by a
    bench clamp released at 1 us, the core was still off 10 ms later at tt (91 uA drawn, vout at
-   1.33 V), because its zero-current state is stable once the supply is up. On a 1 ms ramp the
-   same capacitor gave under 1 nA, and the core came up late, near 1.3 V of supply. A chain of
-   long PMOS with their gates on vss now lifts sx whenever the core carries no current, and the
-   running core pulls sx down through a mirror four times its own current. The restart bench
-   clamps the core off with the supply up, and the output settles 12.2 us after the release at
-   tt and 23.7 us at ss_hot_bcs (sign-off run of commit e8d16a5, schematic).
+   1.33 V, signoff sim of the earlier netlist), because its zero-current state is stable once
+   the supply is up. On a 1 ms ramp the same capacitor gives under 1 nA by hand estimate, and
+   in a hand run at tt the core came up late, near 1.3 V of supply. A chain of long PMOS with
+   their gates on vss now lifts sx whenever the core carries no current, and the running core
+   pulls sx down through a mirror four times its own current. The restart bench clamps the core
+   off with the supply up, and the output settles 12.2 us after the release at tt and 23.7 us
+   at ss_hot_bcs (sign-off run of commit e8d16a5, schematic).
 
 Release before the ramp ended
-   The start timer counted from the core's start and was held only while the supply rose
-   faster than about 20 V/ms. On a 1 ms ramp start fell near 1.5 V of supply, while the
-   reference's units had no headroom, and vout settled 231 us (tt) to 307 us (ss_cold) after
-   the ramp's end through the slow line filters. A detector in the bias now copies the
-   reference's branch A at two to three times its density and lets ct charge only while the
-   copy carries 91% of the core current. Its first version compared the copy against a unit on
-   vbp, so it read ready while vbp was still coming down after the core started, and start
-   fell at 1.34 V. The copy now sources its current against a mirror of the core current, which
-   reads not ready whenever the copy carries nothing. On 1 ms and 10 ms ramps start now falls
-   at 2.3 to 2.8 V of supply, and vout is inside 5 mV of its final level before the ramp ends
-   at the five corners (ramp and ramp10 benches).
+   The start timer counted from the core's start and was held only while the supply rose faster
+   than about 20 V/ms. On a 1 ms ramp start fell between 1.3 and 2.0 V of supply in a hand run
+   at tt, while the reference's units had no headroom, and vout settled 231 us (tt) to 307 us
+   (ss_cold) after the ramp's end through the slow line filters. A detector in the bias now
+   copies the reference's branch A at two to three times its density and lets ct charge only
+   while the copy carries 91% of the core current. Its first version compared the copy against
+   a unit on vbp, so it read ready while vbp was still coming down after the core started, and
+   start fell at 1.34 V. The copy now sources its current against a mirror of the core current,
+   which reads not ready whenever the copy carries nothing. On 1 ms and 10 ms ramps start now
+   falls at 2.3 to 2.8 V of supply, and vout is inside 5 mV of its final level before the ramp
+   ends at the five corners (ramp and ramp10 benches).
 
 Timer too short hot after the headroom wait
    With ct at 1 pF the timer ran about 4 us after rdy rose at ss, 3.0 V, 125 C with fast
@@ -314,7 +315,7 @@ Ramp bench stopped at the crossings
    switches of the code group that is on have too little gate drive to pass Mp1's current, so
    the nodes between them floated. The bench's sources now scale with their supplies and reach
    vref as the ramps end. With the 10 Pohm node shunt of the next notes, hand runs at those
-   three crossings, at fs, 3.0 V, -40 C and at tt ran to the end.
+   three crossings and at fs, 3.0 V, -40 C ran to the end.
 
 Two ramp copies in one deck stopped in CI
    The ramp bench with its 1 ms and 10 ms copies in one deck stopped with "timestep too small"
