@@ -10,44 +10,88 @@ JOBS    ?= 6
 
 # Crossing corners, outside CI
 CROSSINGS_CONFIG  := crossings/gursk.crossings.toml
-CROSSINGS_BENCHES ?= ac thd codes step startup restart ramp ramp10 bias_block ref_block fres_block gain_block buf_block sel_block
+CROSSINGS_FILTER  ?= ac thd codes step startup restart ramp ramp10 ref_block
+CROSSINGS_BLOCKS  ?= bias_block fres_block gain_block buf_block sel_block
+CROSSINGS_BENCHES := $(CROSSINGS_FILTER) $(CROSSINGS_BLOCKS)
 CROSSINGS_CORNERS := $(shell $(PYTHON) scripts/crossings_report.py --list-corners --config $(CROSSINGS_CONFIG) 2>/dev/null)
 
-.PHONY: all check deps plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
+.PHONY: all check deps layout extract rulecheck layout-png plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
 .PHONY: crossings crossings-report $(addprefix crossings-,$(CROSSINGS_CORNERS)) mismatch
 
 all: check
 
-# Tests, the open list, then the whole sign-off
-check: test pending signoff
+# Tests, the open list, the drawn core's own rule checks, then the whole sign-off
+check: test pending rulecheck signoff
+
+# Drawn core, built from the Magic scripts
+# Each cell is drawn in a fresh folder, so a script that stops early leaves no GDS behind.
+LAYOUTS := gursk_fres gursk_gain
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@for cell in $(LAYOUTS); do \
+	  rm -rf build/layout/$$cell && mkdir -p build/layout/$$cell && \
+	  echo "layout: drawing $$cell" && \
+	  ( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../../layout/$$cell.tcl </dev/null >magic.log 2>&1 ); \
+	  if [ ! -s build/layout/$$cell/$$cell.gds ]; then \
+	    echo "layout: $$cell.gds was not written, see build/layout/$$cell/magic.log" >&2; \
+	    tail -20 build/layout/$$cell/magic.log >&2; exit 1; \
+	  fi; \
+	done
+
+# Extracted core for the filter benches
+# signoff extracts each drawn cell through its own configuration, one device a finger. The
+# fingers of each device are merged back, because the filter's transient benches ran 2.5
+# times longer on the unmerged netlist with the same figures.
+extract: layout
+	@for cell in $(LAYOUTS); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice --output build/merged/$$cell.spice \
+	  || exit 1; \
+	done
+
+# Own checks of LU.b and the wide-metal spacing rules on the built GDS
+rulecheck: layout
+	$(PYTHON) scripts/rulecheck.py $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds)
+
+# Datasheet pictures of the drawn core
+layout-png:
+	$(PYTHON) scripts/layout_png.py $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds) --output doc
 
 # One bench at one corner, for design work
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block benches at one corner
+# They probe devices by name, which the drawn cells' extraction renumbers, so they run on the
+# schematic.
 blocks: $(addprefix block-,$(BLOCKS))
 
 $(addprefix block-,$(BLOCKS)): block-%:
-	signoff sim $(CONFIG) $*_block --corner $(CORNER)
+	signoff sim $(CONFIG) $*_block --corner $(CORNER) --schematic
 
-# Datasheet curves, tt, schematic
+# Datasheet curves, tt
 plots:
 	signoff sim $(CONFIG) plots --corner tt
 	$(PYTHON) scripts/plot_curves.py build/signoff/gursk.sim.plots/spec/plots/tt doc
 
 # Crossing corners, one signoff sim folder each, then the report
 # A corner's run ends non-zero on any miss or failed run, so its exit is logged and the next
-# corner still runs. The corners run one after another, because each takes JOBS cores.
+# corner still runs. The corners run one after another, because each takes JOBS cores. The
+# filter benches simulate the drawn core as extracted, and the block benches, which probe
+# devices by name, the schematic.
 .NOTPARALLEL: crossings
 
 crossings: $(addprefix crossings-,$(CROSSINGS_CORNERS))
 	$(MAKE) crossings-report
 
-$(addprefix crossings-,$(CROSSINGS_CORNERS)): crossings-%:
+$(addprefix crossings-,$(CROSSINGS_CORNERS)): crossings-%: extract
 	@mkdir -p build/crossings
-	{ signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* --samples 0 -j $(JOBS) \
-	  --out build/crossings/$*; echo "signoff exit $$?"; } 2>&1 | tee build/crossings/$*.log
+	{ signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_FILTER) --corner $* --samples 0 -j $(JOBS) \
+	  --out build/crossings/$*; echo "signoff exit $$?"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BLOCKS) --corner $* --samples 0 -j $(JOBS) \
+	  --schematic --out build/crossings/$*.blocks; echo "signoff exit $$?"; } 2>&1 | tee build/crossings/$*.log
 
 crossings-report:
 	$(PYTHON) scripts/crossings_report.py build/crossings --config $(CROSSINGS_CONFIG) \
@@ -55,7 +99,7 @@ crossings-report:
 
 # Gain, cutoff and Q under mismatch, 200 samples at tt
 # The run ends non-zero while any row at tt is missed, so the report reads it regardless.
-mismatch:
+mismatch: extract
 	-signoff sim $(CONFIG) ac --corner tt --samples 200 -j $(JOBS) --out build/mismatch
 	$(PYTHON) scripts/mismatch_report.py build/mismatch/spec/values.csv --config $(CONFIG) \
 	  --output doc/mismatch.rst
@@ -68,12 +112,17 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off run, every row at every corner
-signoff: deps validate
-	signoff run $(CONFIG)
+# Whole sign-off run of every configuration, every row at every corner
+# Each configuration runs to its end, and the target fails if any one failed.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: deps validate extract
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 validate:
-	signoff validate $(CONFIG)
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"

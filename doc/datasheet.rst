@@ -211,8 +211,8 @@ integrated from 10 Hz to 10 MHz. THD is for a 200 mVpp input at 100 kHz. The fun
 the rejection of a 4 MHz tone against a 100 kHz tone from power-up, the stability row the
 overshoot of a 20 mV step at code 7, and the startup row the time from the end of the supply
 ramp until ``vout`` holds within 5 mV. The supply row is the largest of the eight codes at tt.
-unit_current is the worst unit of both resistors against the replica that sets the Mn3 line,
-over the eight codes. The three mismatch rows (gain, cutoff and Q) each hold 30 fixed-seed
+unit_current is the mean unit current of each resistor's Mp1 and of its Mn3 against the
+replica that sets the Mn3 line, for the worse resistor and code. The three mismatch rows (gain, cutoff and Q) each hold 30 fixed-seed
 samples at tt. The restart, ramp_1ms and ramp_10ms rows are the power-up cases above, and the
 saturation row is the least margin above vdss of the bias and reference cascodes and of the
 bias core's MP2.
@@ -225,6 +225,48 @@ same run). PSRR is the stretch goal of the specification, about 30 dB against 40
 
    Output noise density at code 4. Below about 1 kHz the density rises as 1/f, so flicker
    noise dominates there.
+
+Layout
+------
+
+The core, both floating resistors and the gain stage, is drawn in Magic from the kit's device
+generators by the scripts in layout/, and ``make layout`` builds its GDS. Each drawn cell passes
+the kit's DRC and matches its schematic (the configurations signoff/gursk_fres.toml and
+signoff/gursk_gain.toml), and every filter bench of the sign-off simulates both cells as
+extracted, with capacitance only. The bias, reference, select logic, follower and the MIM
+capacitors are not drawn, and stay schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - gursk_fres (one resistor, two per filter)
+     - 269.6 um x 25.4 um
+     - 6843 um2
+   * - gursk_gain
+     - 142.2 um x 23.5 um
+     - 3347 um2
+
+.. figure:: gursk_fres.png
+
+   gursk_fres. Each of the 24 columns is one unit: Mn3 at the bottom, Mp2 in an n-well on its
+   own terminal, the switches of a switched unit above it, and Mp1 in the vdd well at the top. The columns of the two
+   sides and of each code group are interleaved so that every group and both sides share one
+   centroid, and the Mp2 gate lines run between the a and b tracks to keep the two terminals
+   apart.
+
+.. figure:: gursk_gain.png
+
+   gursk_gain. The lower row holds the cell 1 load xmpa and the cell 2 diode xmpd in one vdd
+   well, in groups of six fingers in the order AADAADADAADAA. The upper row holds xmpb and xmpi
+   in wells on their own sources, in pieces placed symmetrically about the same centre. Every
+   row ends in dummies. xmn1 and xmnl sit at the ends in their own substrate rings.
+
+Each resistor terminal carries the n-well junction of its twelve Mp2 wells (1326 um2 with
+515 um of edge), which neither the extraction nor the transistor model holds. The top level adds
+0.24 pF on each terminal for it. The pictures come from ``make layout-png``.
 
 Mismatch
 --------

@@ -282,6 +282,84 @@ Cutoff low with 10 pF capacitors
    stage's input and the 1 kohm source add to the plan's estimate, and k was low. The
    capacitors were cut to 6.5 pF each, which puts the cutoff at 0.99 MHz at tt.
 
+Drawn core
+----------
+
+Devices placed off their positions
+   The layout scripts first placed each device with its centre at the box, but the kit's Magic
+   generator puts the corner of the device's bounding box there. Every device landed half its
+   size off, the resistor array came out 183 um wide and the GDS write reported dozens of
+   problems. Both scripts now move each new instance by the offset of its bounding box.
+
+p+ implant short of the free gate ends
+   With gate contacts on top only, the p+ implant that the generator draws stopped short of the
+   bottom end of every PMOS gate (pSD.i and pSD.i1 in the kit's deck, on all 168 fingers of the
+   gain stage). Every gain-stage device now has gate contacts at both ends.
+
+n+ ties under the PMOS implant
+   In the resistor the n+ well ties were first drawn 0.255 um from the Mp2 channels, but the
+   p+ implant of an hv PMOS reaches 0.4 um past its gate and covered them. The ties now keep
+   0.43 um from every PMOS channel, and the rows and the vss rail moved to suit.
+
+Wide ground drops beside the gate contacts
+   The 2 um wide vss drops of the gain stage merged into the bottom side of each NMOS ring and
+   made it a wide line, 0.21 um from the bottom gate contact strip over more than 1 um (M1.e).
+   The drops are now 0.8 um wide, so the ring stays a narrow line.
+
+Metal1 slivers at the Mp2 diodes
+   The drain-to-gate joins of the always-on Mp2 stopped at the centre of the gate strip and left
+   40 slivers under the minimum width (M1.a). They now run to the strip's top edge.
+
+Capacitance across the resistor
+   With the a and b tracks side by side, the extraction put 41 fF between the two terminals of
+   each resistor, which bypasses the floating resistor at high frequency. The six Mp2 gate lines
+   now run between a and b in mirrored order, which leaves 2.6 fF, and a 1 um track pitch took
+   the total on a from 206 fF to 180 fF.
+
+Well diode stopped the ramp bench
+   The resistor terminals' n-well junction, which the extraction leaves out, was first added at
+   the top level as the kit's n-well to substrate diode, sized to the wells' area and edge. The
+   1 ms ramp bench then stopped at tt with a time step too small in that diode (its 500 kohm
+   series resistance and 1 nA knee). A fixed 0.24 pF on each terminal, the diode's capacitance
+   at the terminals' 1.1 V by hand from the kit's figures, now stands in. The junction's
+   leakage, picoamperes, is left out.
+
+Cutoff 4% lower on the extracted core
+   At tt the extracted core gives 0.911 MHz and Q 0.693 (signoff sim ac, tt, before the sign-off
+   run), against 0.949 MHz and 0.706 on the schematic with its estimated loads. The extraction
+   puts 180 fF on each resistor terminal and 267 fF on mid, against the 150 fF and 20 fF that
+   the schematic estimated, and the terminal wells (1326 um2 with 515 um of edge a side, which
+   neither the extraction nor the MOS model carries) now stand at the top level as 0.24 pF on
+   each terminal. n1 sees two terminals, so C1's node gains about 0.6 pF over the schematic's
+   estimate. The cutoff stays inside its window at every
+   corner (results table of the README).
+
+Other figures moved by the extracted resistors
+   Against the schematic with its estimated loads (sign-off run of e8d16a5), the sign-off run
+   with the drawn core moved four more figures by more than 3%, each traced by a signoff sim
+   with only one of the two drawn cells extracted. The gain stage alone left all four where
+   they were. With the resistors alone extracted:
+
+   * the overshoot of the code 7 step fell from 3.5% to 2.2% at tt, and the worst pole Q over
+     the eight codes at tt moved from 0.95% to 3.7% under 0.707, both from the lower Q that the
+     added capacitance on n1 and n2 gives;
+   * THD at ss_cold rose from -58.3 to -55.7 dBc, all of it second harmonic;
+   * PSRR at 100 kHz fell by 1.2 to 1.5 dB (29.7 dB at tt). The supply, select and bias lines
+     couple only a few femtofarads onto a, b and mid, which cannot carry that at 100 kHz, so
+     the change comes more likely through the bias lines, which the extraction loads with about
+     150 fF each. It was not traced further, and PSRR is the stretch goal.
+
+   Every row stays met, with the margins of the results table in the README.
+
+Gate area counted twice by the extraction
+   On one gain-stage finger the extraction reports 1.3 fF from the gate to its well at
+   l = 1 um and 2.5 fF at l = 2 um, about 0.16 fF per um2 of gate, which the transistor model
+   already carries as gate capacitance. The kit's Magic rules count the gate area as poly over
+   the well. On the gain stage this adds roughly 94 fF to x1, 130 fF to y and 58 fF to z. It is
+   left in, because it errs towards a slower stage, and the wells of y and z, whose junctions
+   are not in the extraction, would add a little less than that at their bias (about 103 fF
+   and 53 fF by hand from the kit's n-well diode figures).
+
 Benches and measurement scripts
 -------------------------------
 
@@ -355,6 +433,33 @@ Restart bench operating point
    switch stopped the run as it closed. The R_B drop reads under 0.4 mV at the end of the clamp
    at the five corners and the ten crossings, against 83 mV at tt when the core runs, so the
    core is off.
+
+Unit probes lost in the extraction
+   The unit_current row read each unit's current by its device name, and the extraction
+   renumbers the devices of the drawn resistors. Every Mp1 and Mn3 of a resistor conducts at
+   every code, because an off unit's Mp1 feeds its own Mn3 through mid, so the bench now feeds
+   each resistor's vdd and vss pins through their own 0 V sources and reads the mean of its 24
+   units against the replica. On the schematic at tt this gave 0.285% where the worst single
+   unit had read 0.29% (signoff sim of the ref_block bench).
+
+Ten millisecond ramp stopped at the release
+   With the drawn core and its terminal wells, the 10 ms ramp bench stopped with a time step too
+   small where start fell: at ss_cold (7.88 ms, 2.36 V) with trtol=3 and a 2 us step, and, with
+   the step held to 1 us, at the ss, 3.6 V, -40 C crossing (6.79 ms). At ss_cold a raised
+   iteration limit, a second-order integration limit and a smaller xmu did not help, and at the
+   crossing reltol=1e-3 did not either. The bench now runs with trtol=1 and a 1 us step, and ran
+   to its end at the five corners and the ten crossings with start falling at 2.05 to 2.82 V
+   (signoff sim of the ramp10 bench).
+
+Extracted core slowed the transient benches
+   Magic extracts every finger as a device of its own, so the two resistors and the gain stage
+   came to 787 devices against 286 in the schematic. The whole sign-off run took 20.5 minutes
+   on 8 cores, and the function bench at ss_cold alone 854 s. The parallel fingers of each
+   extracted cell are now merged into one device with their summed width, finger count and
+   junction areas (scripts/merge_fingers.py), which leaves 101 devices a resistor and 9 in the
+   gain stage, with every extracted capacitor. The function bench at tt then gave 29.63 dB in
+   110 s against 29.62 dB in 270 s unmerged (both with a 5 ns step, signoff sim of a trial copy
+   of the bench), and the whole sign-off run of the filter took about 8 minutes.
 
 Per-device noise from OSDI models
    ngspice's per-device noise line for a PSP device does not equal the power sum of its

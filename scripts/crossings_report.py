@@ -165,9 +165,20 @@ def read_corner(build, corner, benches, bench_entries):
     else:
         result["rows"] = read_table(table)
 
+    # Add the schematic run of the block benches, where there is one
+    blocks_spec = os.path.join(folder + ".blocks", "spec")
+    if os.path.isdir(folder + ".blocks"):
+        blocks_table = os.path.join(blocks_spec, "table.md")
+        if not os.path.isfile(blocks_table):
+            result["problems"].append("signoff wrote no spec/table.md for the block benches")
+        else:
+            result["rows"] += read_table(blocks_table)
+
     for bench in benches:
         entry = bench_entries.get(bench, {})
         bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder) and os.path.isdir(os.path.join(blocks_spec, bench)):
+            bench_folder = os.path.join(blocks_spec, bench)
         names = sorted(os.listdir(bench_folder)) if os.path.isdir(bench_folder) else []
         names = [name for name in names if os.path.isdir(os.path.join(bench_folder, name))]
 
@@ -256,7 +267,9 @@ def restructured(corners, corner_entries, units, benches, build):
              "These runs hold the filter at the process, supply and temperature crossings that the "
              "five sign-off corners do not reach. Each corner is a separate ``signoff sim`` run of the "
              f"benches {', '.join(benches)} with no mismatch samples, and every row status below is "
-             "signoff's own. CI does not run them, so run ``make crossings`` after a change to the "
+             "signoff's own. The filter benches simulate the drawn resistors and gain stage as "
+             "extracted, and the block benches, which probe devices by name, the schematic "
+             "(CORNER.blocks). CI does not run them, so run ``make crossings`` after a change to the "
              "circuit or to a bench. To rerun one corner, run ``make crossings-CORNER`` and then "
              "``make crossings-report``.", "",
              "A run counts as failed when ngspice printed an error, a timestep failure or an abort, "

@@ -113,7 +113,8 @@ def restructured(results, source, corners, minimum, signoff_samples):
              f"   {count} samples of the ac bench at {corner}, each with signoff's fixed seed. Do not edit.", "",
              "Mismatch", "========", ""]
     text = (f"These figures come from {count} mismatch samples of the ac bench at {corner}, code 4, "
-            "on the schematic. Every sample has a fixed seed from signoff, so a rerun of "
+            "with the drawn resistors and gain stage as extracted and the other blocks as schematics. "
+            "Every sample has a fixed seed from signoff, so a rerun of "
             "``make mismatch`` draws the same samples, and ``signoff sim --seed`` draws another set.")
     if signoff_samples:
         text += f" The sign-off rows hold each of their own {signoff_samples} samples to the same limits."

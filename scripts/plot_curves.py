@@ -38,7 +38,7 @@ def main(argv=None):
     axes.set_ylim(-50, 10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
-    axes.set_title("gursk response, schematic, tt, 3.3 V, 27 C", fontsize=9)
+    axes.set_title("gursk response, extracted core, tt, 3.3 V, 27 C", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "response.png"))
 
@@ -50,7 +50,7 @@ def main(argv=None):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title("gursk output noise, code 4, schematic, tt, 3.3 V, 27 C", fontsize=9)
+    axes.set_title("gursk output noise, code 4, extracted core, tt, 3.3 V, 27 C", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "noise.png"))
     return 0

@@ -29,6 +29,16 @@ xc2b n2 vss cap_cmim w=39.7u l=39.7u
 xc2c n2 vss cap_cmim w=39.7u l=39.7u
 xc2d n2 vss cap_cmim w=39.7u l=39.7u
 
+* Resistor terminal wells, estimated
+* Each side of a drawn resistor holds its Mp2 in twelve n-wells on its terminal, 1326 um2
+* with 515 um of edge in all. Neither the extraction nor the MOS model carries that junction.
+* The kit's n-well to substrate diode figures give 0.24 pF at the terminals' 1.1 V. A fixed
+* capacitor stands in, because the diode's model stopped the 1 ms ramp bench at tt.
+cwr1a vin vss 0.24p
+cwr1b n1 vss 0.24p
+cwr2a n1 vss 0.24p
+cwr2b n2 vss 0.24p
+
 * Wire and plate loads, estimated
 * 50 fF on n1 and n2 for the runs to the capacitor array. C1's bottom plates (Metal5, 6700 um2)
 * put about 70 fF on vout, and its route to the follower and the load pin adds about 30 fF.

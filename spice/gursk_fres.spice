@@ -179,47 +179,4 @@ XGTB1 dgateb1 en1 b b sg13_hv_pmos w=0.5u l=0.5u
 XGMB2 dgateb2 en2 mid vss sg13_hv_nmos w=1u l=0.5u
 XGTB2 dgateb2 en2 b b sg13_hv_pmos w=0.5u l=0.5u
 
-* Estimated wire loads
-* The PSP model has no well junction, so a and b each carry 0.15 pF for the
-* n-well shared by their 12 Mp2 (about 1500 um2 with its edge) and routing.
-* mid runs across all 24 units and gets 20 fF, each Mp2 gate line 5 fF, and
-* each switch sits beside its unit, which puts 1 fF on its inner node.
-Cwa a vss 150f
-Cwb b vss 150f
-Cwm mid vss 20f
-Cwga0 dgatea0 vss 5f
-Cwga1 dgatea1 vss 5f
-Cwga2 dgatea2 vss 5f
-Cwgb0 dgateb0 vss 5f
-Cwgb1 dgateb1 vss 5f
-Cwgb2 dgateb2 vss 5f
-Cwpa6 pda6 vss 1f
-Cwpa7 pda7 vss 1f
-Cwpa8 pda8 vss 1f
-Cwpa9 pda9 vss 1f
-Cwpa10 pda10 vss 1f
-Cwpa11 pda11 vss 1f
-Cwpa12 pda12 vss 1f
-Cwda6 dda6 vss 1f
-Cwda7 dda7 vss 1f
-Cwda8 dda8 vss 1f
-Cwda9 dda9 vss 1f
-Cwda10 dda10 vss 1f
-Cwda11 dda11 vss 1f
-Cwda12 dda12 vss 1f
-Cwpb6 pdb6 vss 1f
-Cwpb7 pdb7 vss 1f
-Cwpb8 pdb8 vss 1f
-Cwpb9 pdb9 vss 1f
-Cwpb10 pdb10 vss 1f
-Cwpb11 pdb11 vss 1f
-Cwpb12 pdb12 vss 1f
-Cwdb6 ddb6 vss 1f
-Cwdb7 ddb7 vss 1f
-Cwdb8 ddb8 vss 1f
-Cwdb9 ddb9 vss 1f
-Cwdb10 ddb10 vss 1f
-Cwdb11 ddb11 vss 1f
-Cwdb12 ddb12 vss 1f
-
 .ends gursk_fres

@@ -19,8 +19,4 @@ xmpi out x1 z z sg13_hv_pmos w=180u l=1u ng=24
 * Load width sets k' and is trimmed to 4.0 dB in the filter at tt
 xmnl out out vss vss sg13_hv_nmos w=5.45u l=4u ng=1
 
-* Wire load estimate, 10 fF a net for short runs inside the cell
-cwx1 x1 vss 10f
-cwy y vss 10f
-cwz z vss 10f
 .ends gursk_gain

@@ -18,7 +18,9 @@ set num_threads=1
 
 * Tighten the step control
 * With trtol at its default the slow ramps stopped with "timestep too small" at ss_cold.
-option trtol=3
+* With the drawn core the run stopped at the release of start at ss_cold with trtol=3 and a
+* 2 us step, and at ss, 3.6 V, -40 C with a 1 us step.
+option trtol=1
 
 * Centre the source on the settled vref at the end of the ramp
 op
@@ -26,7 +28,7 @@ let ratiom = v(vrefm)/v(vddm)
 alter esigm gain = ratiom
 
 * Settle is the last time vout is 5 mV off its final level
-tran 1u 10.16m 0 2u
+tran 1u 10.16m 0 1u
 meas tran finalm avg v(voutm) from=10.15m to=10.16m
 let errm = abs(v(voutm) - finalm)
 meas tran lastm when errm=5m cross=last

@@ -164,3 +164,27 @@ def test_garbled_table_fails(tmp_path, case):
     shutil.copy(os.path.join(CASES, case), runs / "fs_3v0_m40/spec/table.md")
     code, _ = report(tmp_path, str(runs))
     assert code != 0
+
+
+def test_block_run_folder_read(tmp_path):
+    print("crossings_report: a bench of the schematic block run is read from CORNER.blocks")
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    blocks = runs / "ff_3v0_125_fast.blocks" / "spec"
+    blocks.mkdir(parents=True)
+    shutil.move(runs / "ff_3v0_125_fast/spec/sel_block", blocks / "sel_block")
+    shutil.copy(runs / "ff_3v0_125_fast/spec/table.md", blocks / "table.md")
+    code, text = report(tmp_path, str(runs))
+    assert code == 0
+    assert not any("sel_block" in line for line in summary(text).splitlines()
+                   if line.startswith("* ff_3v0_125_fast"))
+
+
+def test_block_run_without_table_is_a_miss(tmp_path):
+    print("crossings_report: a block run folder with no table.md is a miss")
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    (runs / "ff_3v0_125_fast.blocks").mkdir()
+    _, text = report(tmp_path, str(runs))
+    assert ("* ff_3v0_125_fast: signoff wrote no spec/table.md for the block benches"
+            in summary(text))

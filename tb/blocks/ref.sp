@@ -23,8 +23,12 @@ rs0 s0 sel0 1k
 rs1 s1 sel1 1k
 rs2 s2 sel2 1k
 xsel sel0 sel1 sel2 en0 en1 en2 vdd 0 gursk_sel
-xr1 vin n1 vbpr vbn en0 en1 en2 vdd 0 gursk_fres
-xr2 n1 n2 vbpr vbn en0 en1 en2 vdd 0 gursk_fres
+xr1 vin n1 vbpr vbn en0 en1 en2 vdd1 gnd1 gursk_fres
+xr2 n1 n2 vbpr vbn en0 en1 en2 vdd2 gnd2 gursk_fres
+vdd1 vdd vdd1 0
+vdd2 vdd vdd2 0
+vgnd1 gnd1 0 0
+vgnd2 gnd2 0 0
 bvin vin 0 v=v(vref)
 bn1 n1 0 v=v(vref)
 bn2 n2 0 v=v(vref)
@@ -60,24 +64,14 @@ let code = 0
 let mn3_error = vector(8)
 let mp1_error = vector(8)
 let vbn_code = vector(8)
-let current = vector(48)
 setplot op1
 let const.supply = v(vdd)
 
-* List the units, twelve a side, resistor R1 then R2
-set mn3_units = ( )
-set mn3_units = ( $mn3_units @n.xr1.xna1.nsg13_hv_nmos[ids] @n.xr1.xna2.nsg13_hv_nmos[ids] @n.xr1.xna3.nsg13_hv_nmos[ids] @n.xr1.xna4.nsg13_hv_nmos[ids] @n.xr1.xna5.nsg13_hv_nmos[ids] @n.xr1.xna6.nsg13_hv_nmos[ids] @n.xr1.xna7.nsg13_hv_nmos[ids] @n.xr1.xna8.nsg13_hv_nmos[ids] @n.xr1.xna9.nsg13_hv_nmos[ids] @n.xr1.xna10.nsg13_hv_nmos[ids] @n.xr1.xna11.nsg13_hv_nmos[ids] @n.xr1.xna12.nsg13_hv_nmos[ids] )
-set mn3_units = ( $mn3_units @n.xr1.xnb1.nsg13_hv_nmos[ids] @n.xr1.xnb2.nsg13_hv_nmos[ids] @n.xr1.xnb3.nsg13_hv_nmos[ids] @n.xr1.xnb4.nsg13_hv_nmos[ids] @n.xr1.xnb5.nsg13_hv_nmos[ids] @n.xr1.xnb6.nsg13_hv_nmos[ids] @n.xr1.xnb7.nsg13_hv_nmos[ids] @n.xr1.xnb8.nsg13_hv_nmos[ids] @n.xr1.xnb9.nsg13_hv_nmos[ids] @n.xr1.xnb10.nsg13_hv_nmos[ids] @n.xr1.xnb11.nsg13_hv_nmos[ids] @n.xr1.xnb12.nsg13_hv_nmos[ids] )
-set mn3_units = ( $mn3_units @n.xr2.xna1.nsg13_hv_nmos[ids] @n.xr2.xna2.nsg13_hv_nmos[ids] @n.xr2.xna3.nsg13_hv_nmos[ids] @n.xr2.xna4.nsg13_hv_nmos[ids] @n.xr2.xna5.nsg13_hv_nmos[ids] @n.xr2.xna6.nsg13_hv_nmos[ids] @n.xr2.xna7.nsg13_hv_nmos[ids] @n.xr2.xna8.nsg13_hv_nmos[ids] @n.xr2.xna9.nsg13_hv_nmos[ids] @n.xr2.xna10.nsg13_hv_nmos[ids] @n.xr2.xna11.nsg13_hv_nmos[ids] @n.xr2.xna12.nsg13_hv_nmos[ids] )
-set mn3_units = ( $mn3_units @n.xr2.xnb1.nsg13_hv_nmos[ids] @n.xr2.xnb2.nsg13_hv_nmos[ids] @n.xr2.xnb3.nsg13_hv_nmos[ids] @n.xr2.xnb4.nsg13_hv_nmos[ids] @n.xr2.xnb5.nsg13_hv_nmos[ids] @n.xr2.xnb6.nsg13_hv_nmos[ids] @n.xr2.xnb7.nsg13_hv_nmos[ids] @n.xr2.xnb8.nsg13_hv_nmos[ids] @n.xr2.xnb9.nsg13_hv_nmos[ids] @n.xr2.xnb10.nsg13_hv_nmos[ids] @n.xr2.xnb11.nsg13_hv_nmos[ids] @n.xr2.xnb12.nsg13_hv_nmos[ids] )
-set mp1_units = ( )
-set mp1_units = ( $mp1_units @n.xr1.xpa1.nsg13_hv_pmos[ids] @n.xr1.xpa2.nsg13_hv_pmos[ids] @n.xr1.xpa3.nsg13_hv_pmos[ids] @n.xr1.xpa4.nsg13_hv_pmos[ids] @n.xr1.xpa5.nsg13_hv_pmos[ids] @n.xr1.xpa6.nsg13_hv_pmos[ids] @n.xr1.xpa7.nsg13_hv_pmos[ids] @n.xr1.xpa8.nsg13_hv_pmos[ids] @n.xr1.xpa9.nsg13_hv_pmos[ids] @n.xr1.xpa10.nsg13_hv_pmos[ids] @n.xr1.xpa11.nsg13_hv_pmos[ids] @n.xr1.xpa12.nsg13_hv_pmos[ids] )
-set mp1_units = ( $mp1_units @n.xr1.xpb1.nsg13_hv_pmos[ids] @n.xr1.xpb2.nsg13_hv_pmos[ids] @n.xr1.xpb3.nsg13_hv_pmos[ids] @n.xr1.xpb4.nsg13_hv_pmos[ids] @n.xr1.xpb5.nsg13_hv_pmos[ids] @n.xr1.xpb6.nsg13_hv_pmos[ids] @n.xr1.xpb7.nsg13_hv_pmos[ids] @n.xr1.xpb8.nsg13_hv_pmos[ids] @n.xr1.xpb9.nsg13_hv_pmos[ids] @n.xr1.xpb10.nsg13_hv_pmos[ids] @n.xr1.xpb11.nsg13_hv_pmos[ids] @n.xr1.xpb12.nsg13_hv_pmos[ids] )
-set mp1_units = ( $mp1_units @n.xr2.xpa1.nsg13_hv_pmos[ids] @n.xr2.xpa2.nsg13_hv_pmos[ids] @n.xr2.xpa3.nsg13_hv_pmos[ids] @n.xr2.xpa4.nsg13_hv_pmos[ids] @n.xr2.xpa5.nsg13_hv_pmos[ids] @n.xr2.xpa6.nsg13_hv_pmos[ids] @n.xr2.xpa7.nsg13_hv_pmos[ids] @n.xr2.xpa8.nsg13_hv_pmos[ids] @n.xr2.xpa9.nsg13_hv_pmos[ids] @n.xr2.xpa10.nsg13_hv_pmos[ids] @n.xr2.xpa11.nsg13_hv_pmos[ids] @n.xr2.xpa12.nsg13_hv_pmos[ids] )
-set mp1_units = ( $mp1_units @n.xr2.xpb1.nsg13_hv_pmos[ids] @n.xr2.xpb2.nsg13_hv_pmos[ids] @n.xr2.xpb3.nsg13_hv_pmos[ids] @n.xr2.xpb4.nsg13_hv_pmos[ids] @n.xr2.xpb5.nsg13_hv_pmos[ids] @n.xr2.xpb6.nsg13_hv_pmos[ids] @n.xr2.xpb7.nsg13_hv_pmos[ids] @n.xr2.xpb8.nsg13_hv_pmos[ids] @n.xr2.xpb9.nsg13_hv_pmos[ids] @n.xr2.xpb10.nsg13_hv_pmos[ids] @n.xr2.xpb11.nsg13_hv_pmos[ids] @n.xr2.xpb12.nsg13_hv_pmos[ids] )
-
 * Step through the codes, one operating point each
-* Only the units that are on count. The reference is the replica's Mn3 diode xmb17.
+* Every Mp1 and Mn3 of a resistor conducts at every code, because an off unit's Mp1 feeds
+* its Mn3 through mid. The supply pins of each resistor therefore carry 24 unit currents,
+* which the drawn cell's renumbered devices cannot give one by one. The reference is the
+* replica's Mn3 diode xmb17.
 while const.code < 8
   let level0 = (const.code - 2*floor(const.code/2))*const.supply
   let level1 = (floor(const.code/2) - 2*floor(const.code/4))*const.supply
@@ -87,40 +81,26 @@ while const.code < 8
   alter vs2 dc = $&level2
   echo "ref_block: code $&const.code"
   op
-  let bit0 = const.code - 2*floor(const.code/2)
-  let bit1 = floor(const.code/2) - 2*floor(const.code/4)
-  let bit2 = floor(const.code/4)
-  let unit = vector(48) - 12*floor(vector(48)/12) + 1
-  let unit_on = (unit lt 6) + (unit eq 6)*bit0 + (unit gt 6)*(unit lt 9)*bit1 + (unit gt 8)*bit2
   let unit_ref = abs(@n.xdut.xmb17.nsg13_hv_nmos[ids])
   let const.vbn_code[const.code] = v(vbn)
 
-  let index = 0
-  foreach device $mn3_units
-    let const.current[index] = abs($device)
-    let index = index + 1
+  let mp1_r1 = 100*(abs(i(vdd1))/24/unit_ref - 1)
+  let mp1_r2 = 100*(abs(i(vdd2))/24/unit_ref - 1)
+  let mn3_r1 = 100*(abs(i(vgnd1))/24/unit_ref - 1)
+  let mn3_r2 = 100*(abs(i(vgnd2))/24/unit_ref - 1)
+  let const.mp1_error[const.code] = mp1_r1
+  if abs(mp1_r2) gt abs(mp1_r1)
+    let const.mp1_error[const.code] = mp1_r2
   end
-  let error = 100*(const.current/unit_ref - 1)*unit_on
-  let const.mn3_error[const.code] = vecmax(error)
-  if abs(vecmin(error)) gt vecmax(error)
-    let const.mn3_error[const.code] = vecmin(error)
-  end
-
-  let index = 0
-  foreach device $mp1_units
-    let const.current[index] = abs($device)
-    let index = index + 1
-  end
-  let error = 100*(const.current/unit_ref - 1)*unit_on
-  let const.mp1_error[const.code] = vecmax(error)
-  if abs(vecmin(error)) gt vecmax(error)
-    let const.mp1_error[const.code] = vecmin(error)
+  let const.mn3_error[const.code] = mn3_r1
+  if abs(mn3_r2) gt abs(mn3_r1)
+    let const.mn3_error[const.code] = mn3_r2
   end
 
   let const.code = const.code + 1
 end
 
-* Report the worst unit of each code
+* Report the worse resistor of each code
 setplot const
 let mn3_error0_pct = mn3_error[0]
 echo "mn3_error0_pct = $&mn3_error0_pct"

@@ -7,7 +7,9 @@ resistors, each a pair of PPN current branches (PMOS source, PMOS diode in weak 
 sink) joined at a shared mid node, so the resistance is set by a weak-inversion gm that a
 constant-gm bias ties to an rppd resistor. A gain stage of two PPN cells sets k, and a PMOS
 follower inside the loop drives the feedback capacitor and the load. Every block is hand-written
-SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices.
+SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices. The core, both floating resistors and
+the gain stage, is drawn in Magic from the kit's device generators by the Tcl scripts in
+layout/, and every filter bench simulates it as extracted from that layout.
 
 ```
              R1 (gursk_fres)        R2 (gursk_fres)
@@ -83,8 +85,10 @@ R1 32 uV, follower 25 uV, bias 13 uV and the 1 kohm source 6 uV.
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and `signoff`,
-the project's sign-off command, which is installed on the project's machines. `signoff run`
+You need ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and
+`signoff`, the project's sign-off command, which is installed on the project's machines. The
+Python packages that the scripts import, the klayout module among them, are installed from
+requirements.txt by the make targets below. `signoff run`
 ends with a verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list, signoff/pending.
 
@@ -101,11 +105,23 @@ Run the tests of the measurement scripts, which install the same packages:
 make test
 ```
 
-`make check` runs both, as CI does through `.ci/run`, and prints the open list. While you work
-on a block, `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner, and
-`make blocks CORNER=tt` runs the block benches, which print the margins of each block.
-`make plots` redraws the datasheet's curves and needs matplotlib as well
-(`python3 -m pip install matplotlib`).
+`make signoff` first draws the core (`make layout`, which needs Magic and writes
+build/layout/CELL/CELL.gds) and extracts it (`make extract`). signoff extracts each drawn cell
+through its own configuration, signoff/gursk_fres.toml and signoff/gursk_gain.toml, and
+scripts/merge_fingers.py merges the parallel fingers of each device into one, which keeps every
+extracted capacitor and cuts the filter's run time by more than half. The sign-off then runs
+all three configurations in signoff/. `make rulecheck` measures two of the kit's rules on the
+built GDS with the project's own KLayout script (scripts/rulecheck.py): LU.b, every part of an
+N+ area outside a well within 20 um of a substrate tie, and the wide-metal spacing rules. On
+small test layouts the kit's own deck reported no wide-metal spacing error where both facing
+lines are wide, and passed an N+ bar whose far end lay beyond 20 um of its tie. The own check
+flags both.
+
+`make check` runs the tests, the rule check and the sign-off, as CI does through `.ci/run`, and
+prints the open list. While you work on a block, `make sim BENCH=ac CORNER=ss_cold` runs one
+bench at one corner, and `make blocks CORNER=tt` runs the block benches on the schematic, which
+print the margins of each block. `make plots` redraws the datasheet's curves and needs matplotlib
+as well (`python3 -m pip install matplotlib`), and `make layout-png` redraws the layout pictures.
 
 Two longer runs stay outside CI. `make crossings` runs the short benches and every block bench
 at the ten crossings of process, supply, temperature and passives that the five sign-off
@@ -119,9 +135,10 @@ doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
+| layout/ | Magic Tcl scripts that draw gursk_fres and gursk_gain |
 | tb/ | One ngspice deck a figure of the specification or a project row (restart, ramp and ramp10 for power-up), a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
-| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, and the crossings and mismatch reports |
+| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, the crossings and mismatch reports, the finger merge of the extracted cells, the own rule check and the layout pictures |
 | crossings/ | The crossing corners, a configuration that only `make crossings` uses |
-| signoff/ | The sign-off configuration, the locked limits and the open list |
+| signoff/ | The sign-off configuration of the filter, one configuration a drawn cell, the locked limits and the open list |
 | doc/ | Datasheet with its curves (made by `make plots`), design review, design notes, and the generated crossings and mismatch reports |
-| tests/ | Tests of the scripts, with their inputs in tests/cases/ |
+| tests/ | Tests of the scripts, with their inputs in tests/cases/, and tests/faults/ with the planted fault |
