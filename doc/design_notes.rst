@@ -316,6 +316,16 @@ Capacitance across the resistor
    now run between a and b in mirrored order, which leaves 2.6 fF, and a 1 um track pitch took
    the total on a from 206 fF to 180 fF.
 
+Enable lines beside the Mp1 line and mid
+   The three enable lines first ran on metal3 between the mid track and the Mp1 line, 0.25 um
+   from each over the whole 270 um array, which put 50 fF from en2 onto vbp and 50 fF from en0
+   onto mid. A change from code 0 to code 7 then kicked the Mp1 line of both resistors, and
+   ``vout`` took 10.4 to 18.7 us to come back within 5 mV, against 0.4 to 0.6 us on the
+   schematic (signoff sim of the codechange bench). With the resistor alone extracted the
+   settling was 10.4 us at tt, and with the gain stage alone 0.5 us. The enable lines now run on
+   metal4 over the Mp1 row, which leaves 6.5 fF in all onto vbp and 11 fF onto mid, and the
+   settling is 0.60 to 0.94 us at tt, ss_cold, ff_hot and ss_hot_bcs.
+
 Well diode stopped the ramp bench
    The resistor terminals' n-well junction, which the extraction leaves out, was first added at
    the top level as the kit's n-well to substrate diode, sized to the wells' area and edge. The

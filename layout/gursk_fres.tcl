@@ -44,8 +44,12 @@ set side_track {A 7.1 B 14.7}
 set dgate_y0 8.4
 set dgate_pitch 1.0
 set mid_y 19.95
-set en_y {20.5 21.05 21.6}
 set local_y 22.945
+
+# Enable lines on metal4, over the Mp1 row
+# On metal3 between mid and vbp they coupled 50 fF onto each, and a code change then kicked the
+# Mp1 line and took 10 us to settle.
+set en_y {23.5 24.05 24.6}
 
 # Metal2 drain strap and landing height on the top ends of the Mp2 stripes
 set dd_y 6.3
@@ -119,8 +123,15 @@ proc line {x y1 y2} {
     rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.15}]
 }
 
-proc track {y x1 x2} {
-    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+proc track {y x1 x2 {layer metal3}} {
+    rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Via3 with a metal3 island wide enough for the minimum area
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Widen a gate strip into a via pad, up (1) or down (-1), clear of the stripes
@@ -282,6 +293,7 @@ proc column {index side unit group host} {
     via1 $g(5) [expr {$switch_gate + 0.05}]
     line $g(5) [expr {$switch_gate + 0.05}] $enable_y
     via2 $g(5) $enable_y
+    via3 $g(5) $enable_y
 
     if {!$host} {
         return
@@ -330,7 +342,7 @@ for {set line_index 0} {$line_index < 6} {incr line_index} {
 }
 track $mid_y $x1 $x2
 foreach y $en_y {
-    track $y $x1 $x2
+    track $y $x1 $x2 metal4
 }
 track $vbp_y $x1 $x2
 
@@ -344,7 +356,7 @@ port_label b metal3 0.2 [dict get $side_track B]
 port_label vbp metal3 0.2 $vbp_y
 port_label vbn metal3 0.2 $vbn_y
 foreach y $en_y name {en0 en1 en2} {
-    port_label $name metal3 0.2 $y
+    port_label $name metal4 0.2 $y
 }
 port_label vdd metal1 0.5 $vdd_y
 port_label vss metal1 0.5 $vss_y
