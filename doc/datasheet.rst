@@ -6,11 +6,12 @@ IHP SG13G2. It runs from 3.0 V to 3.6 V over -40 C to 125 C and needs no externa
 cutoff is set by three static select pins in eight linear steps around 1 MHz, and it follows an
 on-chip rppd resistor and the MIM capacitors rather than the MOS thresholds.
 
-Every figure here is from simulation of the schematic with estimated wire loads. None is from
-an extracted layout, because the core is not drawn yet. The tables come from the
-``signoff run signoff/gursk.toml`` that ``.ci/run`` made on a clean clone of commit e8d16a5
-(SIGNOFF OPEN, five corners), and the curves from ``make plots`` (``signoff sim``, tt, 3.3 V,
-27 C). Where a figure comes from another run, the text names it.
+Every figure here is from simulation with the core, both floating resistors and the gain
+stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
+unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
+that ``.ci/run`` made on a clean clone of commit cc78d57 (SIGNOFF OPEN, five corners), and the
+curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). Where a figure
+comes from another run, the text names it.
 
 Operation
 ---------
@@ -24,9 +25,11 @@ shifts the level that it gives.
 ``vout`` sits about 1.0 V above ``vin`` (2.06 V at tt, 2.38 V at ss_hot_bcs). The passband
 gain is 4.0 dB, so a signal of 200 mVpp at the input leaves about 320 mVpp at the output.
 
-The pole Q is 0.707 within 2.2% at code 4 over the five corners, and within 1% over the eight
-codes at tt, so the response is maximally flat at every code. The feedback capacitor C1 is
-about 6% larger than C2 to reach that Q against the device capacitance on the two filter nodes.
+The pole Q is 0.688 to 0.711 at code 4 over the five corners, and within 3.8% of 0.707 over
+the eight codes at tt, so the response is close to maximally flat at every code. The feedback
+capacitor C1 is about 6% larger than C2 to reach that Q against the device capacitance on the
+two filter nodes. The drawn resistors' wiring and wells add capacitance there, which leaves Q
+about 1.6% under the schematic's.
 
 Select pins
 -----------
@@ -49,64 +52,65 @@ static inputs and must be held at full CMOS levels.
      - 6
      - 7
    * - tt
-     - 0.565
-     - 0.669
-     - 0.770
-     - 0.869
-     - 0.967
-     - 1.061
-     - 1.153
-     - 1.243
+     - 0.550
+     - 0.650
+     - 0.749
+     - 0.845
+     - 0.942
+     - 1.033
+     - 1.124
+     - 1.212
    * - ss_cold
-     - 0.465
-     - 0.552
-     - 0.637
-     - 0.719
-     - 0.801
-     - 0.880
-     - 0.957
-     - 1.032
+     - 0.454
+     - 0.538
+     - 0.620
+     - 0.701
+     - 0.782
+     - 0.858
+     - 0.935
+     - 1.009
    * - ff_hot
-     - 0.698
-     - 0.825
-     - 0.948
-     - 1.068
-     - 1.187
-     - 1.301
-     - 1.412
-     - 1.520
+     - 0.677
+     - 0.799
+     - 0.919
+     - 1.035
+     - 1.153
+     - 1.263
+     - 1.373
+     - 1.479
    * - ss_hot
-     - 0.471
-     - 0.558
-     - 0.643
-     - 0.725
-     - 0.807
-     - 0.886
-     - 0.963
-     - 1.039
+     - 0.461
+     - 0.544
+     - 0.626
+     - 0.707
+     - 0.788
+     - 0.864
+     - 0.941
+     - 1.015
    * - ss_hot_bcs
-     - 0.686
-     - 0.810
-     - 0.932
-     - 1.050
-     - 1.168
-     - 1.280
-     - 1.390
-     - 1.497
+     - 0.666
+     - 0.785
+     - 0.903
+     - 1.017
+     - 1.134
+     - 1.242
+     - 1.351
+     - 1.455
 
 The steps are nearly equal in frequency, about 0.1 MHz at tt, and the span from code 0 to
-code 7 is 2.18 to 2.22, below the unit ratio of 2.4. The device capacitance of the units that
+code 7 is 2.19 to 2.22, below the unit ratio of 2.4. The device capacitance of the units that
 are on grows with the code, and the 1 kohm source and the follower's output resistance weigh
 more at high codes. The codes bench takes each cutoff 3 dB below the gain at 100 kHz, while the
-ac bench takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 0.967 MHz here and
-0.949 MHz in the electrical characteristics at tt, and the difference is the passband droop.
+ac bench takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 0.942 MHz here and
+0.914 MHz in the electrical characteristics at tt, and the difference is the passband droop.
 
 A code change glitches the output briefly. The switched units keep their Mn3 on the resistors'
-mid node and dump their Mp1 current there when off, so the bias lines carry no charge from a
-change. From code 0 to code 7 (``signoff sim`` of the codechange bench on commit e8d16a5,
-schematic) the output moves by 39 to 66 mV and is back within 5 mV of its new level 0.4 to 0.6
-us after the change at tt, ss_cold, ff_hot and ss_hot_bcs. The Mn3 line moves by 0.13 mV at
-most, so every unit current and the cutoff hold their steady values right after the change.
+mid node and dump their Mp1 current there when off, so the bias lines carry almost no charge
+from a change. From code 0 to code 7 (``signoff sim`` of the codechange bench on the circuits
+of the tables, extracted core) the output moves by 47 to 72 mV and is back within 5 mV of its
+new level 0.6 to 0.9 us after the change at tt, ss_cold, ff_hot and ss_hot_bcs. The Mn3 line
+steps by 0.32 mV at most, at ss_cold, against 0.13 mV on the schematic of commit e8d16a5. In
+the drawn resistor a, b and mid couple 25 fF onto that line.
 
 .. figure:: response.png
 
@@ -131,7 +135,7 @@ signal-level branch shows that the supply leaves the reference enough headroom. 
 also waits while the supply still rises faster than about 20 V/ms. On slower ramps ``start``
 falls before the ramp ends, at 2.3 to 2.8 V of supply, where every bias line can already reach
 its final value, so the output is settled when the supply arrives. At the ten crossings of
-doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps.
+doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps (extracted core).
 
 .. list-table:: Time from the event until ``vout`` holds within 5 mV of its final level (us)
    :header-rows: 1
@@ -144,22 +148,22 @@ doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps.
      - ss_hot_bcs
    * - Restart, core held off with the supply up
      - 12.2
-     - 13
-     - 12.1
-     - 19.9
-     - 23.7
+     - 13.1
+     - 12.2
+     - 20.0
+     - 23.8
    * - 1 us ramp
-     - 19.8
-     - 24
+     - 19.9
+     - 23.9
      - 17.5
-     - 27.8
-     - 31.5
+     - 27.9
+     - 31.6
    * - 50 us ramp
      - 4.4
-     - 10.8
+     - 10.7
      - 0
      - 15.1
-     - 15.6
+     - 15.7
    * - 1 ms ramp
      - 0
      - 0
@@ -185,8 +189,8 @@ doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps.
      - 2.65
      - 2.82
 
-Each figure is from the same ``signoff run`` as the tables below (schematic), with the input
-centred on ``vref``. In the restart case the core is clamped off by the testbench from 2 us to
+Each figure is from the same ``signoff run`` as the tables below (extracted core), with the
+input centred on ``vref``. In the restart case the core is clamped off by the testbench from 2 us to
 101 us with the supply steady, and the time counts from the release. On the 1 ms and 10 ms
 ramps the source rises with the supply, and a zero means that ``vout`` was already settled when
 the ramp ended. When the core stops, as in the restart case, ``start`` is raised again. A dip
@@ -217,9 +221,9 @@ samples at tt. The restart, ramp_1ms and ramp_10ms rows are the power-up cases a
 saturation row is the least margin above vdss of the bias and reference cascodes and of the
 bias core's MP2.
 
-Of the 156 uV of output noise at tt, the gain stage gives 119 uV, R2 71 uV, the reference
+Of the 154 uV of output noise at tt, the gain stage gives 118 uV, R2 70 uV, the reference
 56 uV, R1 32 uV, the follower 25 uV, the bias 13 uV and the 1 kohm source 6 uV (noise bench,
-same run). PSRR is the stretch goal of the specification, about 30 dB against 40 dB.
+same run). PSRR is the stretch goal of the specification, 28.1 to 29.7 dB against 40 dB.
 
 .. figure:: noise.png
 
@@ -254,8 +258,8 @@ capacitors are not drawn, and stay schematics with estimated wire loads.
    gursk_fres. Each of the 24 columns is one unit: Mn3 at the bottom, Mp2 in an n-well on its
    own terminal, the switches of a switched unit above it, and Mp1 in the vdd well at the top. The columns of the two
    sides and of each code group are interleaved so that every group and both sides share one
-   centroid, and the Mp2 gate lines run between the a and b tracks to keep the two terminals
-   apart.
+   centroid. The Mp2 gate lines run between the a and b tracks to keep the two terminals
+   apart, and the enable lines run on metal4 over the Mp1 row, away from mid and the Mp1 line.
 
 .. figure:: gursk_gain.png
 
@@ -272,9 +276,8 @@ Mismatch
 --------
 
 ``make mismatch`` ran 200 fixed-seed mismatch samples of the ac bench at tt, code 4, on the
-schematic of commit 0b65f66, whose circuits and ac bench are those of commit e8d16a5
-(doc/mismatch.rst holds the full table). Every sample met the
-specification's limits.
+circuits of commit cc78d57 with the core extracted (doc/mismatch.rst holds the full table).
+Every sample met the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +288,20 @@ specification's limits.
      - Worst sample
      - Margin to the limit
    * - Passband gain
-     - 3.983 dB
-     - 0.023 dB
-     - 3.916 dB
+     - 3.972 dB
+     - 0.022 dB
+     - 3.924 dB
      - 0.42 dB
    * - Cutoff
-     - 0.952 MHz
-     - 0.023 MHz (2.4%)
-     - 0.881 MHz
-     - 0.18 MHz
+     - 0.915 MHz
+     - 0.022 MHz (2.4%)
+     - 0.849 MHz
+     - 0.15 MHz
    * - Pole Q
-     - 0.706
-     - 0.0024
-     - 0.699
-     - 0.027
+     - 0.694
+     - 0.0021
+     - 0.690
+     - 0.018
 
 Mismatch spreads the cutoff by 2.4% (one sigma) on top of the corners. A review deck of one
 resistor read the same sigma, 2.4%, for the unit current copied from the bias line.
@@ -308,8 +311,9 @@ Crossings
 
 ``make crossings`` ran the short benches and every block bench at ten crossings of process,
 supply, temperature and passives that the five corners do not reach (doc/crossings.rst, on the
-circuits and benches of commit e8d16a5). Every row is met there except the 30 MHz stopband,
-which is missed at every corner as well. At fs, 3.0 V, -40 C the resistors' mid node clears
-Mn3's saturation by 0.128 V at the 100 mV signal peak, less than the 0.15 V that the design
-keeps elsewhere, and THD there is -59.1 dBc. The cutoff spans 0.79 to 1.15 MHz over the
-crossings.
+circuits and benches of commit cc78d57). The filter benches there simulate the extracted core,
+and the block benches, which probe devices by name, the schematic. Every row is met except the
+30 MHz stopband, which is missed at every corner as well. At fs, 3.0 V, -40 C the resistors'
+mid node clears Mn3's saturation by 0.128 V at the 100 mV signal peak (fres block bench,
+schematic), less than the 0.15 V that the design keeps elsewhere, and THD there is -56.6 dBc.
+The cutoff spans 0.76 to 1.11 MHz over the crossings.

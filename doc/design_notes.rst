@@ -335,29 +335,32 @@ Well diode stopped the ramp bench
    leakage, picoamperes, is left out.
 
 Cutoff 4% lower on the extracted core
-   At tt the extracted core gives 0.911 MHz and Q 0.693 (signoff sim ac, tt, before the sign-off
-   run), against 0.949 MHz and 0.706 on the schematic with its estimated loads. The extraction
-   puts 180 fF on each resistor terminal and 267 fF on mid, against the 150 fF and 20 fF that
-   the schematic estimated, and the terminal wells (1326 um2 with 515 um of edge a side, which
-   neither the extraction nor the MOS model carries) now stand at the top level as 0.24 pF on
-   each terminal. n1 sees two terminals, so C1's node gains about 0.6 pF over the schematic's
-   estimate. The cutoff stays inside its window at every
-   corner (results table of the README).
+   In the sign-off run of cc78d57 (``.ci/run``, clean clone) the extracted core gives a cutoff
+   3.4% to 3.9% lower and a Q about 1.6% lower than the schematic with its estimated loads did in
+   the sign-off run of e8d16a5 (0.914 MHz and 0.694 against 0.949 MHz and 0.706 at tt). The
+   extraction puts 180 fF on each resistor terminal and 267 fF on mid, against the 150 fF and
+   20 fF that the schematic estimated, and the terminal wells (1326 um2 with 515 um of edge a
+   side, which neither the extraction nor the MOS model carries) now stand at the top level as
+   0.24 pF on each terminal. n1 sees two terminals, so C1's node gains about 0.6 pF over the
+   schematic's estimate. The cutoff stays inside its window at every corner (results table of
+   the README).
 
 Other figures moved by the extracted resistors
-   Against the schematic with its estimated loads (sign-off run of e8d16a5), the sign-off run
-   with the drawn core moved four more figures by more than 3%, each traced by a signoff sim
-   with only one of the two drawn cells extracted. The gain stage alone left all four where
-   they were. With the resistors alone extracted:
+   Against the same schematic run, the sign-off run of cc78d57 moved four more figures by more
+   than 3%. Each was traced on the first drawn resistor, before its enable lines moved, by a
+   signoff sim with only one of the two drawn cells extracted. The gain stage alone left all
+   four where they were. With the resistors alone extracted:
 
-   * the overshoot of the code 7 step fell from 3.5% to 2.2% at tt, and the worst pole Q over
-     the eight codes at tt moved from 0.95% to 3.7% under 0.707, both from the lower Q that the
-     added capacitance on n1 and n2 gives;
-   * THD at ss_cold rose from -58.3 to -55.7 dBc, all of it second harmonic;
-   * PSRR at 100 kHz fell by 1.2 to 1.5 dB (29.7 dB at tt). The supply, select and bias lines
-     couple only a few femtofarads onto a, b and mid, which cannot carry that at 100 kHz, so
-     the change comes more likely through the bias lines, which the extraction loads with about
-     150 fF each. It was not traced further, and PSRR is the stretch goal.
+   * the overshoot of the code 7 step fell from 3.5% to 2.2% at tt (2.1% in the sign-off run),
+     and the worst pole Q over the eight codes at tt moved from 0.95% to 3.7% under 0.707, both
+     in line with the lower Q that the added capacitance on n1 and n2 gives;
+   * THD at ss_cold rose from -58.3 to -55.7 dBc (-55.6 dBc in the sign-off run), nearly all of
+     it second harmonic;
+   * PSRR at 100 kHz fell by 1.4 dB at tt, and by 1.6 to 1.9 dB over the five corners in the
+     sign-off run (29.3 dB at tt). The supply and bias lines couple only a few femtofarads onto
+     a, b and mid, which cannot carry that at 100 kHz, so the change comes more likely through
+     the bias lines, which the extraction loads with about 150 fF each. It was not traced
+     further, and PSRR is the stretch goal.
 
    Every row stays met, with the margins of the results table in the README.
 

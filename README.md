@@ -36,52 +36,69 @@ layout/, and every filter bench simulates it as extracted from that layout.
 
 ## Results
 
-All figures below come from the `signoff run signoff/gursk.toml` that `.ci/run` made on a clean
-clone of commit e8d16a5 (SIGNOFF OPEN, 24 of 26 items, make check 614 s on 8 cores), on the
-schematic with estimated wire loads. No layout is drawn yet. The corners are tt (tt, 3.3 V,
-27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast passives),
-ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast passives). The
-cutoff and noise rows are held on the extracted netlist by the specification, so they stay open
-until the core is drawn (signoff/pending). doc/results.rst holds the same figures, written by
+All figures below come from the `signoff run` of the three configurations in signoff/ that
+`.ci/run` made on a clean clone of commit cc78d57 (gursk SIGNOFF OPEN, 24 of 26 items;
+gursk_fres and gursk_gain SIGNOFF PASS; make check 474 s on 8 cores). The corners are tt (tt,
+3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast
+passives), ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast
+passives).
+
+Every row marked "extracted core" comes from benches that simulate both floating resistors and
+the gain stage as extracted from their layout (capacitance only, with the parallel fingers of
+each device merged), and the bias, reference, select logic, follower and capacitors as
+schematics with estimated wire loads. The follower row comes from the follower's block bench,
+which holds no drawn cell. doc/results.rst holds the same figures, written by
 scripts/results_table.py from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.949 | 0.787 | 1.167 | 0.795 | 1.152 | met on the schematic |
-| Passband gain, code 4 | 3.5 to 4.5 dB | 3.98 | 3.88 | 4.14 | 4.09 | 4.10 | met |
-| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.92 to 4.04 | | | | | met |
-| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | 0 | 0 | met |
-| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 156 | | | | | met on the schematic |
-| THD, 200 mVpp at 100 kHz | -40 dBc at most | -55.9 | -58.3 | -55.4 | -59.0 | -58.0 | met |
-| Codes monotonic | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Code span, code 7 over code 0 | 2.0 at least | 2.20 | 2.22 | 2.18 | 2.20 | 2.18 | met |
-| Supply current, largest code | 400 uA at most, tt | 336 | | | | | met |
-| PSRR at 100 kHz (stretch) | 40 dB at least | 31.2 | 30.4 | 31.5 | 30.0 | 29.7 | missed, gates nothing |
-| 4 MHz rejection from power-up | 15 dB at least | 29.1 | 35.5 | 24.1 | 34.6 | 24.6 | met |
-| 4 MHz rejection from power-up, tt | 20 dB at least | 29.1 | | | | | met |
-| Step overshoot, code 7 | 10% at most | 3.5 | 3.3 | 4.0 | 4.3 | 4.3 | met |
-| Start-up settling, 1 us and 50 us ramps | 50 us at most | 19.8 | 24.0 | 17.5 | 27.8 | 31.5 | met |
-| Model cutoff against transistors | 3% at most | | | | | | not built, open |
-| Pole Q at code 4 (project row) | 0.672 to 0.742 | 0.706 | 0.699 | 0.719 | 0.722 | 0.721 | met |
-| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 0.95 | | | | | met |
-| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.03 | 0.03 | met |
-| Stopband at 10 MHz (project row) | 34 dB at least | 38.0 | 35.5 | 42.8 | 36.1 | 41.4 | met |
-| Stopband at 30 MHz (project row) | 53 dB at least | 27.8 | 27.0 | 28.3 | 26.9 | 28.0 | missed, open |
-| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.995 | 0.995 | 0.996 | 0.995 | 0.995 | met |
-| Restart of a core held off with the supply up (project row) | 50 us at most | 12.2 | 13.0 | 12.1 | 19.9 | 23.7 | met |
-| Settling after a 1 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met |
-| Settling after a 10 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met |
-| Cascode and MP2 saturation margin (project row) | 0.1 V at least | 0.43 | 0.58 | 0.20 | 0.30 | 0.31 | met |
-| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.905 to 1.001 | | | | | met |
-| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.700 to 0.711 | | | | | met |
+| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.914 | 0.758 | 1.121 | 0.768 | 1.108 | met, extracted core |
+| Passband gain, code 4 | 3.5 to 4.5 dB | 3.97 | 3.87 | 4.13 | 4.06 | 4.07 | met, extracted core |
+| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.92 to 4.05 |  |  |  |  | met, extracted core |
+| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
+| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 154 |  |  |  |  | met, extracted core |
+| THD, 200 mVpp at 100 kHz | -40 dBc at most | -54.9 | -55.6 | -55.0 | -57.7 | -58.2 | met, extracted core |
+| Codes monotonic | 1 | 1 | 1 | 1 | 1 | 1 | met, extracted core |
+| Code span, code 7 over code 0 | 2.0 at least | 2.20 | 2.22 | 2.18 | 2.20 | 2.19 | met, extracted core |
+| Supply current, largest code | 400 uA at most, tt | 336 |  |  |  |  | met, extracted core |
+| PSRR at 100 kHz (stretch) | 40 dB at least | 29.3 | 28.6 | 29.7 | 28.2 | 28.1 | missed, gates nothing |
+| 4 MHz rejection from power-up | 15 dB at least | 29.4 | 35.8 | 24.4 | 35.0 | 24.9 | met, extracted core |
+| 4 MHz rejection from power-up, tt | 20 dB at least | 29.4 |  |  |  |  | met, extracted core |
+| Step overshoot, code 7 | 10% at most | 2.1 | 2.0 | 2.6 | 3.0 | 3.0 | met, extracted core |
+| Start-up settling, 1 us and 50 us ramps | 50 us at most | 19.9 | 23.9 | 17.5 | 27.9 | 31.6 | met, extracted core |
+| Model cutoff against transistors | 3% at most |  |  |  |  |  | not built, open |
+| Pole Q at code 4 (project row) | 0.672 to 0.742 | 0.694 | 0.688 | 0.707 | 0.711 | 0.709 | met, extracted core |
+| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 3.74 |  |  |  |  | met, extracted core |
+| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.03 | 0.03 | met, extracted core |
+| Stopband at 10 MHz (project row) | 34 dB at least | 38.0 | 35.6 | 42.5 | 36.1 | 41.1 | met, extracted core |
+| Stopband at 30 MHz (project row) | 53 dB at least | 28.2 | 27.3 | 28.7 | 27.3 | 28.4 | missed, open |
+| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.995 | 0.995 | 0.995 | 0.995 | 0.995 | met, schematic |
+| Restart of a core held off with the supply up (project row) | 50 us at most | 12.2 | 13.1 | 12.2 | 20.0 | 23.8 | met, extracted core |
+| Settling after a 1 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
+| Settling after a 10 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
+| Cascode and MP2 saturation margin (project row) | 0.1 V at least | 0.43 | 0.58 | 0.20 | 0.30 | 0.31 | met, extracted core |
+| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.867 to 0.963 |  |  |  |  | met, extracted core |
+| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.690 to 0.701 |  |  |  |  | met, extracted core |
 
 A settling time of 0 means that vout was inside 5 mV of its final level before the ramp ended.
-The ten crossings of doc/crossings.rst (make crossings, same circuits) meet every row but the
-30 MHz stopband, and the 200 samples of doc/mismatch.rst (make mismatch) meet the gain, cutoff
-and Q limits.
+The ten crossings of doc/crossings.rst (make crossings on the same circuits, extracted core)
+meet every row but the 30 MHz stopband, and the 200 samples of doc/mismatch.rst (make mismatch,
+extracted core) meet the gain, cutoff and Q limits. Against the schematic with estimated wire
+loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q by about 1.6%, and
+doc/design_notes.rst explains each figure that moved by more than 3%.
 
-The noise bench splits the 156 uV at tt by block: gain stage 119 uV, R2 71 uV, reference 56 uV,
+The noise bench splits the 154 uV at tt by block: gain stage 118 uV, R2 70 uV, reference 56 uV,
 R1 32 uV, follower 25 uV, bias 13 uV and the 1 kohm source 6 uV.
+
+The drawn cells are judged on their own as well, each with one row from a port-level bench of
+the extracted cell (same run):
+
+| Cell | Size | DRC, LVS | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| gursk_fres | 269.6 x 25.4 um, 6843 um2 | clean, match | Resistance at code 4, 10 kHz (kohm) | 11.6 to 18.4 | 14.77 | 14.81 | 15.08 | 15.43 | 15.43 |
+| gursk_gain | 142.2 x 23.5 um, 3347 um2 | clean, match | Stage gain in to out, follower load | 1.504 to 1.685 | 1.603 | 1.588 | 1.626 | 1.628 | 1.628 |
+
+`make rulecheck` found no LU.b or wide-metal spacing violation in either cell (same CI run).
 
 ## Use
 
