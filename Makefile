@@ -42,8 +42,8 @@ layout:
 
 # Extracted core for the filter benches
 # signoff extracts each drawn cell through its own configuration, one device a finger. The
-# fingers of each device are merged back, because the filter's transient benches ran 2.5
-# times longer on the unmerged netlist with the same figures.
+# fingers of each device are merged back, because the function bench ran 2.5 times longer
+# on the unmerged netlist with the same figure.
 extract: layout
 	@for cell in $(LAYOUTS); do \
 	  signoff extract signoff/$$cell.toml $$cell && \

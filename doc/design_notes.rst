@@ -288,8 +288,9 @@ Drawn core
 Devices placed off their positions
    The layout scripts first placed each device with its centre at the box, but the kit's Magic
    generator puts the corner of the device's bounding box there. Every device landed half its
-   size off, the resistor array came out 183 um wide and the GDS write reported dozens of
-   problems. Both scripts now move each new instance by the offset of its bounding box.
+   size off, the gain stage came out 183 um wide, and the GDS writes reported 61 problems for
+   the gain stage and 727 for the resistor. Both scripts now move each new instance by the
+   offset of its bounding box.
 
 p+ implant short of the free gate ends
    With gate contacts on top only, the p+ implant that the generator draws stopped short of the
