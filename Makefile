@@ -15,7 +15,7 @@ CROSSINGS_BLOCKS  ?= bias_block fres_block gain_block buf_block sel_block
 CROSSINGS_BENCHES := $(CROSSINGS_FILTER) $(CROSSINGS_BLOCKS)
 CROSSINGS_CORNERS := $(shell $(PYTHON) scripts/crossings_report.py --list-corners --config $(CROSSINGS_CONFIG) 2>/dev/null)
 
-.PHONY: all check deps layout extract rulecheck layout-png plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
+.PHONY: all check deps layout extract model records rulecheck layout-png plots sim blocks $(addprefix block-,$(BLOCKS)) test signoff pending validate clean
 .PHONY: crossings crossings-report $(addprefix crossings-,$(CROSSINGS_CORNERS)) mismatch
 
 all: check
@@ -51,6 +51,13 @@ extract: layout
 	  || exit 1; \
 	done
 
+# Verilog-A model, compiled from source
+model: build/model/gursk.osdi
+
+build/model/gursk.osdi: model/gursk.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Own checks of LU.b and the wide-metal spacing rules on the built GDS
 rulecheck: layout
 	$(PYTHON) scripts/rulecheck.py $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).gds)
@@ -74,7 +81,13 @@ $(addprefix block-,$(BLOCKS)): block-%:
 # Datasheet curves, tt
 plots:
 	signoff sim $(CONFIG) plots --corner tt
-	$(PYTHON) scripts/plot_curves.py build/signoff/gursk.sim.plots/spec/plots/tt doc
+	signoff sim $(CONFIG) plots_startup --corner tt
+	signoff sim $(CONFIG) plots_codechange --corner tt
+	signoff sim $(CONFIG) plots_step --corner tt
+	$(PYTHON) scripts/plot_curves.py build/signoff/gursk.sim.plots/spec/plots/tt doc \
+	  --startup build/signoff/gursk.sim.plots_startup/spec/plots_startup/tt \
+	  --codechange build/signoff/gursk.sim.plots_codechange/spec/plots_codechange/tt \
+	  --step build/signoff/gursk.sim.plots_step/spec/plots_step/tt
 
 # Crossing corners, one signoff sim folder each, then the report
 # A corner's run ends non-zero on any miss or failed run, so its exit is logged and the next
@@ -97,6 +110,19 @@ crossings-report:
 	$(PYTHON) scripts/crossings_report.py build/crossings --config $(CROSSINGS_CONFIG) \
 	  --benches $(CROSSINGS_BENCHES) --output doc/crossings.rst
 
+# Long records on the Verilog-A model, every corner of the sign-off
+# Each corner's model bench fits the model to its blocks, then the records run on the model
+# alone. A corner whose bench misses a row still leaves its parameters, so its exit is logged.
+RECORDS_CORNERS := $(shell $(PYTHON) scripts/model_records.py --list-corners --config $(CONFIG) 2>/dev/null)
+
+records: extract model
+	@mkdir -p build/records
+	@for corner in $(RECORDS_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/records/$$corner \
+	    >build/records/$$corner.log 2>&1; echo "records: model bench at $$corner, signoff exit $$?"; \
+	done
+	$(PYTHON) scripts/model_records.py build/records --config $(CONFIG) --output doc/model_records.rst --plots doc
+
 # Gain, cutoff and Q under mismatch, 200 samples at tt
 # The run ends non-zero while any row at tt is missed, so the report reads it regardless.
 mismatch: extract
@@ -116,7 +142,7 @@ test: deps
 # Each configuration runs to its end, and the target fails if any one failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: deps validate extract
+signoff: deps validate extract model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; signoff run $$config || status=1; \
 	done; exit $$status

@@ -10,8 +10,37 @@ Every figure here is from simulation with the core, both floating resistors and 
 stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
 unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
 that ``.ci/run`` made on a clean clone of commit cc78d57 (SIGNOFF OPEN, five corners), and the
-curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). Where a figure
+transistor curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). The
+figures marked as model come from the Verilog-A model (model/gursk.va) through ``make records``
+on the same circuits, with the parameters that its bench fitted at each corner. Where a figure
 comes from another run, the text names it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vin``
+     - Input
+     - Signal input, centred on ``vref``. Drive it from a source of 1 kohm or less.
+   * - ``vout``
+     - Output
+     - Filter output, about 2.06 V DC at tt and up to 2.38 V at 3.0 V and 125 C. Loads up to
+       2 pF are characterised.
+   * - ``vref``
+     - Output
+     - Signal level, about 1.09 V at tt, from a diode with 58 to 64 kohm of output
+       resistance at 10 kHz (model bench). Buffer it before it drives anything.
+   * - ``sel0``, ``sel1``, ``sel2``
+     - Input
+     - Cutoff code, static 0/``vdd`` CMOS levels, ``sel2`` the most significant bit.
+   * - ``vdd``, ``vss``
+     - Supply
+     - 3.0 V to 3.6 V, -40 C to 125 C.
 
 Operation
 ---------
@@ -112,16 +141,19 @@ new level 0.6 to 0.9 us after the change at tt, ss_cold, ff_hot and ss_hot_bcs. 
 steps by 0.32 mV at most, at ss_cold, against 0.13 mV on the schematic of commit e8d16a5. In
 the drawn resistor a, b and mid couple 25 fF onto that line.
 
+.. figure:: codechange.png
+
+   ``vout`` against its final level across a change from code 0 to code 7 at 80 us, with
+   10 ns edges on the select pins (tt, extracted core, ``make plots``). The peak is 56.5 mV and
+   the output is back within 5 mV 0.77 us after the change. Its level then creeps by under
+   1 mV over the next 10 us while the bias lines settle.
+
 .. figure:: response.png
 
    Response from the 1 kohm source to ``vout`` with a 2 pF load, at the eight codes.
 
-Above its notch, between 5 and 10 MHz, the response rises again, to about 25 dB below the
-passband at 100 MHz at code 4. The feedback capacitor couples the input straight to ``vout``,
-where only the follower's output resistance holds it (0.59 kohm at ss_hot_bcs, ``signoff sim``
-of the follower bench). If your ADC samples fast enough to fold signals from above 20 MHz, add
-attenuation there. The project's 30 MHz row (53 dB) is missed by about 25 dB and stays on the
-open list.
+Above its notch, between 5 and 10 MHz, the response rises again. The section Stopband below
+gives the floor that this leaves.
 
 Power-up
 --------
@@ -199,6 +231,29 @@ the bias lines through it. A review deck of the bias with a stand-in reference s
 within 0.1 mV 50 us after dips to 2.2, 1.5, 0.8 and 0.3 V. Dips were not simulated on the whole
 filter.
 
+.. figure:: startup.png
+
+   Start-up from a 1 us supply ramp at code 4 (tt, extracted core, ``make plots``). ``vout``
+   climbs in steps as the bias core, the reference and the resistors' lines come up, and holds
+   within 5 mV of its final level from 20.9 us, while the internal ``start`` signal still keeps
+   the line filters bypassed until 25.8 us.
+
+Step response
+-------------
+
+A 100 mV input step at code 4 rises with about 1% of overshoot and then has a slow tail, which
+an ADC that samples a step must allow for. The tail comes from the bias lines, which follow
+the signal through the overlap of Mp1 and Mn3 above their filters' corner near 30 kHz and
+return slowly. At tt (``make plots``, extracted core) the output is within 1% of its final
+level 6.85 us after the step and within 0.1% after 18.82 us, where a second-order section of
+the same cutoff would take about 1.7 us to 0.1%. The same coupling shows as a droop of 0.26 dB
+in the passband between 10 kHz and 100 kHz.
+
+.. figure:: step.png
+
+   Response to a 100 mV step at code 4, normalised to the step, and its error on a log scale
+   (tt, extracted core, ``make plots``).
+
 Electrical characteristics
 --------------------------
 
@@ -229,6 +284,154 @@ same run). PSRR is the stretch goal of the specification, 28.1 to 29.7 dB agains
 
    Output noise density at code 4. Below about 1 kHz the density rises as 1/f, so flicker
    noise dominates there.
+
+Stopband
+--------
+
+Above its notch the response rises again, to a floor of about 25 dB from 30 MHz to 100 MHz.
+The feedback capacitor C1 hands the input current straight to ``vout``, where only the
+follower's output resistance, 0.52 to 0.65 kohm over the corners (model bench), holds it. The
+sign-off's rows at code 4 read 35.6 to 42.5 dB at 10 MHz, which meets the project's 34 dB, and
+27.3 to 28.7 dB at 30 MHz, which misses the project's 53 dB at every corner and stands on the
+open list. If your ADC samples fast enough to fold tones from above 20 MHz into its band, add
+attenuation ahead of gursk or between gursk and the ADC.
+
+The model carries the response to 100 MHz at every code and corner (doc/model_records.rst).
+At code 4 it gives the least attenuation from 20 MHz to 100 MHz as 27.0 to 27.6 dB over the
+corners. The model reads 1.4 to 1.5 dB more than the transistors at 30 MHz, 0.7 to 1.5 dB
+more at 100 MHz and 1.6 to 2.1 dB more on the floor (model bench, same corners), so take the
+transistors' floor, 25.2 to 25.7 dB, from the transistor responses of the model bench.
+
+.. list-table:: Attenuation at code 4 against the 10 kHz gain (dB)
+   :header-rows: 1
+
+   * - Corner
+     - 10 MHz, transistors
+     - 30 MHz, transistors
+     - 100 MHz, transistors
+     - 20 to 100 MHz, transistors
+     - 20 to 100 MHz, model
+   * - tt
+     - 38.0
+     - 28.2
+     - 26.6
+     - 25.4
+     - 27.5
+   * - ss_cold
+     - 35.6
+     - 27.3
+     - 26.6
+     - 25.2
+     - 27.2
+   * - ff_hot
+     - 42.5
+     - 28.7
+     - 26.7
+     - 25.5
+     - 27.6
+   * - ss_hot
+     - 36.1
+     - 27.3
+     - 27.0
+     - 25.4
+     - 27.0
+   * - ss_hot_bcs
+     - 41.1
+     - 28.4
+     - 27.0
+     - 25.7
+     - 27.4
+
+Distortion against level
+------------------------
+
+The specification holds THD at 200 mVpp, where the sign-off reads -54.9 to -58.2 dBc. The model
+carries the level up to 400 mVpp at 100 kHz, code 4, at the five corners (``make records``,
+doc/model_records.rst). Up to 250 mVpp every corner stays under -53 dBc. At ss_hot_bcs, the
+corner with the least headroom, cell 2 of the gain stage leaves saturation at the top of the
+swing from about 300 mVpp, and THD reaches -47 dBc at 300 mVpp and -35 dBc at 400 mVpp.
+
+.. figure:: thd_level.png
+
+   THD against input level at 100 kHz, code 4, from the Verilog-A model at the five corners.
+
+At 200 mVpp the model reads 0.6 to 2.5 dB less distortion than the transistors: -56.0, -58.1,
+-55.6, -59.1 and -59.3 dBc against -54.9, -55.6, -55.0, -57.7 and -58.2 dBc at tt, ss_cold,
+ff_hot, ss_hot and ss_hot_bcs. Most of the second harmonic comes from the floating resistors,
+whose unit current moves with their common level and mixes with the signal across them, and
+the model holds that mixing from a block fit at 100 kHz.
+
+Behavioural model
+-----------------
+
+model/gursk.va is a Verilog-A model of the whole filter for OpenVAF, with the pins of the
+macro. Compile it with ``make model`` (build/model/gursk.osdi), load it in ngspice with
+``pre_osdi``, and instantiate it through the ``gursk`` subcircuit that the model bench writes
+for each corner (build/signoff/gursk.sim.model/spec/model/CORNER/gursk_model.spice after
+``make sim BENCH=model CORNER=...``), which sets every parameter.
+
+The model holds the two floating resistors as pairs of weak-inversion sides with one current a
+code, their terminal, mid and gate capacitances, the unit current's dependence on the
+resistor's common level, and the bias lines that follow the terminals above about 30 kHz. It
+holds the gain stage's transfer under a soft top with its inner pole and output resistance, the
+follower's transfer, output conductance and gate capacitance, the top level's capacitors and
+node loads, and ``vref`` as a level behind its output resistance. It gives no noise, draws no
+supply current, and does not model start-up or the supply.
+
+Every parameter comes from block simulations at the corner of the run: the resistor at the
+eight codes with the real bias, reference and select cells, the gain stage loaded by the
+follower, and each MIM capacitor of the top level. The model bench then simulates the model
+and the whole filter with the core extracted and compares them at code 4 (``make records``
+runs of the model bench, the same circuits as the tables).
+
+.. list-table:: Model against the transistors at code 4
+   :header-rows: 1
+
+   * - Corner
+     - Cutoff, model (MHz)
+     - Cutoff, transistors (MHz)
+     - Cutoff error (%)
+     - Gain error (dB)
+     - Q, model
+     - Q, transistors
+   * - tt
+     - 0.917
+     - 0.913
+     - 0.43
+     - 0.0003
+     - 0.702
+     - 0.694
+   * - ss_cold
+     - 0.762
+     - 0.758
+     - 0.56
+     - 0.0025
+     - 0.696
+     - 0.688
+   * - ff_hot
+     - 1.124
+     - 1.121
+     - 0.31
+     - 0.0002
+     - 0.716
+     - 0.707
+   * - ss_hot
+     - 0.770
+     - 0.768
+     - 0.32
+     - 0.0005
+     - 0.718
+     - 0.711
+   * - ss_hot_bcs
+     - 1.109
+     - 1.107
+     - 0.19
+     - 0.0008
+     - 0.717
+     - 0.709
+
+The specification holds the model's cutoff within 3% of the transistors' at each corner. The
+model's Q reads 1.0% to 1.3% high, and its attenuation 0.7 to 2.1 dB high from 20 to 100 MHz.
 
 Layout
 ------
@@ -317,3 +520,44 @@ and the block benches, which probe devices by name, the schematic. Every row is 
 mid node clears Mn3's saturation by 0.128 V at the 100 mV signal peak (fres block bench,
 schematic), less than the 0.15 V that the design keeps elsewhere, and THD there is -56.6 dBc.
 The cutoff spans 0.76 to 1.11 MHz over the crossings.
+
+Limits of use
+-------------
+
+The figures above hold only inside the conditions below. Nothing outside them was simulated
+unless the text says so.
+
+``vref`` loading
+   ``vref`` has 55 to 65 kohm of output resistance at 10 kHz over the corners (model bench),
+   so 1 uA drawn from it moves it by about 60 mV and the whole signal path with it. Load it
+   with nothing but a buffer's gate.
+
+Input level
+   Centre ``vin`` on ``vref``. The gain stage's input runs at the level of ``vin``, so an
+   offset above ``vref`` takes headroom from the top of the swing one for one, at ss_hot_bcs
+   first. Keep the signal at 300 mVpp or less for -40 dBc at every corner. The specification's
+   200 mVpp gives -54.9 to -58.2 dBc.
+
+Source
+   The filter is characterised with a 1 kohm source. The source resistance adds to R1
+   (14.7 kohm at code 4, tt), so a larger one lowers the cutoff and moves the Q.
+
+Load and sampling
+   Loads up to 2 pF are characterised, and the output resistance is 0.52 to 0.65 kohm. The
+   kick-back of an ADC's sampling capacitor into ``vout`` was not simulated.
+
+Stopband floor
+   Above 20 MHz the attenuation stays near 25 dB (Stopband). Tones there are not rejected as
+   a second-order section would reject them.
+
+Settling
+   After a step the output reaches 1% in 6.9 us and 0.1% in 18.8 us at tt, far slower than
+   its cutoff suggests (Step response).
+
+Select pins
+   The pins are static. A change glitches the output by up to 72 mV for under 1 us (Select
+   pins).
+
+Supply
+   3.0 V to 3.6 V. PSRR at 100 kHz is 28.1 to 29.7 dB, so ripple on ``vdd`` reaches ``vout``
+   about 30 dB down.

@@ -374,6 +374,70 @@ Gate area counted twice by the extraction
    are not in the extraction, would add a little less than that at their bias (about 103 fF
    and 53 fF by hand from the kit's n-well diode figures).
 
+Verilog-A model
+---------------
+
+Model cutoff high without the bias lines
+   The first model held only the two resistors, the gain stage, the follower and the
+   capacitors, each fitted to its block at 10 kHz and above. Its cutoff at tt came out 3.3%
+   above the transistors' (0.944 against 0.913 MHz), close to the codes bench's 0.942 MHz,
+   which takes its gain at 100 kHz. The difference is the passband droop. With every
+   terminal of both resistors driven together the resistor block drew 0.13 uS a terminal
+   below 1 kHz and 0.67 uS above 200 kHz, with its corner near 31 kHz. Mp1 and Mn3 couple
+   the terminals' common level onto vbpr and vbn, which follow it above their filters'
+   corners, and every unit's current then moves with the signal. Holding vbpr by an ideal
+   capacitor in a trial copy of the filter took the droop at 100 kHz from 0.26 to 0.02 dB.
+   The model now carries one line node that follows the mean terminal level above the fitted
+   corner and feeds the fitted conductance step into each terminal. The cutoff error at tt
+   fell to 0.43% (``signoff sim`` of the model bench).
+
+Ladder loss moved by the capacitance fit
+   A least-squares fit of the resistor's T network with its conductances free gave a shunt
+   conductance of 0.37 uS a terminal, where the 10 kHz currents give 0.16 uS, and the model's
+   passband gain came out 0.1 dB low. The side and shunt conductances now come from the
+   10 kHz point alone, and the fit moves only the three capacitances. The gain error at tt is
+   0.0003 dB.
+
+Operating point lost at the mid nodes
+   With the mid nodes written at Mp2's source-gate drop below the terminals, the operating
+   point started with every side cut off (exp(-11) of its current), n1 had no conductance to
+   the rest of the circuit, and ngspice reported a singular matrix and a failed transient
+   operating point. The model's mid nodes now sit at the terminals' level, which no port
+   sees, and the operating point converges at every corner.
+
+Model missed a wrong unit count
+   The first model took one unit conductance from all eight codes and gave each code
+   5 + code units. With the select inverters of bits 1 and 2 swapped in a trial copy, the
+   transistors' code 4 fell to seven units a side while the model kept nine, and the model's
+   cutoff was 25.9% off at tt. The model now takes each code's side current from its own
+   block run, and under the same slip its cutoff followed the transistors' to within 0.3%.
+
+Model distortion far below the transistors
+   With the gain stage's and the follower's large-signal transfer and the resistors' odd
+   tanh, the model gave -60.8 dBc at 200 mVpp at tt and -67.8 dBc at ss_cold, where the
+   thd rows read -54.9 and -55.6 dBc on the transistors. The gain stage with the follower
+   alone, driven from a source at 100 kHz, gave -60.6 dBc at tt. In a trial copy of the
+   filter at ss_cold with both replaced by linear sources, n2 still carried -56.9 dBc of
+   second harmonic, so the resistors make most of it. Every unit's current moves with the
+   resistor's common level, through Mn3's drain conductance (4% a volt, from the block at
+   two held levels) and through the bias lines above their corner, and the sides mix that
+   with the signal across them. With 100 mV of common level and 10 mV across R1 in
+   quadrature, the block drew 4.5 nA at twice the frequency at ss_cold, which is a
+   conductance moving by 15% a volt. The model now scales each resistor's unit current with
+   its common level and the line node, and adds the block's quadratic common-mode current.
+   Its THD at 200 mVpp came to -56.0 dBc at tt and -58.1 dBc at ss_cold (hand runs of the
+   model's THD deck on fitted parameters).
+
+Soft top of the gain stage
+   At ss_hot_bcs cell 2's input leaves saturation from about 150 mV above the input level,
+   and a fifth-order polynomial over 250 mV put ripple into the small-signal region. The
+   model then read -51 dBc at 100 mVpp where the block's own transfer gives -70 dBc. The
+   gain stage's polynomial is now held under a soft top and fitted together with it. A sine
+   through the fitted curve gave the block's own THD within 0.1 dB at tt, ss_cold and ff_hot
+   and within 1.5 dB at ss_hot, from 100 to 400 mVpp. At ss_hot_bcs, where the knee is
+   sharpest, it is within 0.8 dB at 300 and 400 mVpp but 4.9 dB low at 200 mVpp and 6.3 dB
+   high at 100 mVpp (hand check of the fits of the make records run).
+
 Benches and measurement scripts
 -------------------------------
 

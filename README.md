@@ -9,7 +9,9 @@ constant-gm bias ties to an rppd resistor. A gain stage of two PPN cells sets k,
 follower inside the loop drives the feedback capacitor and the load. Every block is hand-written
 SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices. The core, both floating resistors and
 the gain stage, is drawn in Magic from the kit's device generators by the Tcl scripts in
-layout/, and every filter bench simulates it as extracted from that layout.
+layout/, and every filter bench simulates it as extracted from that layout. A Verilog-A model
+(model/gursk.va, compiled by OpenVAF) takes its parameters from block simulations at each corner
+and carries the long records that are too slow for the transistors.
 
 ```
              R1 (gursk_fres)        R2 (gursk_fres)
@@ -66,7 +68,7 @@ scripts/results_table.py from that run.
 | 4 MHz rejection from power-up, tt | 20 dB at least | 29.4 |  |  |  |  | met, extracted core |
 | Step overshoot, code 7 | 10% at most | 2.1 | 2.0 | 2.6 | 3.0 | 3.0 | met, extracted core |
 | Start-up settling, 1 us and 50 us ramps | 50 us at most | 19.9 | 23.9 | 17.5 | 27.9 | 31.6 | met, extracted core |
-| Model cutoff against transistors | 3% at most |  |  |  |  |  | not built, open |
+| Model cutoff against transistors | 3% at most | 0.43 | 0.56 | 0.31 | 0.32 | 0.19 | met, model against extracted core |
 | Pole Q at code 4 (project row) | 0.672 to 0.742 | 0.694 | 0.688 | 0.707 | 0.711 | 0.709 | met, extracted core |
 | Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 3.74 |  |  |  |  | met, extracted core |
 | Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.03 | 0.03 | met, extracted core |
@@ -87,6 +89,39 @@ extracted core) meet the gain, cutoff and Q limits. Against the schematic with e
 loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q by about 1.6%, and
 doc/design_notes.rst explains each figure that moved by more than 3%.
 
+## Model
+
+model/gursk.va is a behavioural model of the whole filter with the pins of the transistor
+macro. It holds the Sallen-Key built from the two floating resistors, each a pair of
+weak-inversion sides with their terminal, mid and gate capacitances and one current a code, the
+shared bias lines that follow the terminals above about 30 kHz, the gain stage's transfer with
+its inner pole, output resistance and soft top, the follower's transfer with its output
+conductance and gate capacitance, the top level's capacitors, and vref's level and output
+resistance. It gives no noise, draws no supply current and has no start-up.
+
+The model bench (`model`, scripts/model_bench.py with its decks in tb/model/) fits every
+parameter to block simulations at the corner of the run: the resistor at the eight codes with
+the real bias, reference and select cells, the gain stage with the follower, and each MIM
+capacitor of the top level. It then simulates the model and the whole filter, extracted core,
+and prints the model's cutoff, gain and Q against the transistors'. `make records` runs the
+long records on the model at the five corners and writes doc/model_records.rst and
+doc/thd_level.png, failures too: the response at every code, THD against level up to
+400 mVpp and the stopband to 100 MHz.
+
+## Planted faults
+
+signoff/gursk.toml plants three faults, each a patch in tests/faults/ whose first lines say that
+it is a deliberate test bug, and the sign-off must catch each one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| sel_bits_swapped | The select inverters of bits 1 and 2 read each other's pin, so code 4 has fewer units than code 3. The model's resistor block runs through the same inverters and follows the slip. | codes_monotonic |
+| r2_enables_swapped | R2's enables of bits 0 and 2 are swapped at the top level, so R2 has 6 units a side at code 4. The model, which builds both resistors from one block, does not follow it. | model_cutoff |
+| gain_dropped_tie | xmnl of the gain stage is drawn without its substrate ring. | The project's own LU.b check |
+
+gursk has no clocked or synthesised logic, so the specification's logic items (logic bench,
+reset test, OpenROAD flow and logic fault) do not apply.
+
 The noise bench splits the 154 uV at tt by block: gain stage 118 uV, R2 70 uV, reference 56 uV,
 R1 32 uV, follower 25 uV, bias 13 uV and the 1 kohm source 6 uV.
 
@@ -102,7 +137,7 @@ the extracted cell (same run):
 
 ## Use
 
-You need ngspice 45, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and
+You need ngspice 45, Magic 8.3, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and
 `signoff`, the project's sign-off command, which is installed on the project's machines. The
 Python packages that the scripts import, the klayout module among them, are installed from
 requirements.txt by the make targets below. `signoff run`
@@ -123,7 +158,8 @@ make test
 ```
 
 `make signoff` first draws the core (`make layout`, which needs Magic and writes
-build/layout/CELL/CELL.gds) and extracts it (`make extract`). signoff extracts each drawn cell
+build/layout/CELL/CELL.gds), extracts it (`make extract`) and compiles the Verilog-A model with
+OpenVAF (`make model`, build/model/gursk.osdi). signoff extracts each drawn cell
 through its own configuration, signoff/gursk_fres.toml and signoff/gursk_gain.toml, and
 scripts/merge_fingers.py merges the parallel fingers of each device into one, which keeps every
 extracted capacitor and cuts the filter's run time by more than half. The sign-off then runs
@@ -137,14 +173,15 @@ flags both.
 `make check` runs the tests, the rule check and the sign-off, as CI does through `.ci/run`, and
 prints the open list. While you work on a block, `make sim BENCH=ac CORNER=ss_cold` runs one
 bench at one corner, and `make blocks CORNER=tt` runs the block benches on the schematic, which
-print the margins of each block. `make plots` redraws the datasheet's curves and needs matplotlib
-as well (`python3 -m pip install matplotlib`), and `make layout-png` redraws the layout pictures.
+print the margins of each block. `make plots` redraws the datasheet's curves from transistor runs at
+tt, and it and `make records` need matplotlib as well (`python3 -m pip install matplotlib`), and `make layout-png` redraws the layout pictures.
 
-Two longer runs stay outside CI. `make crossings` runs the short benches and every block bench
+Three longer runs stay outside CI. `make records` runs the model bench at the five corners
+and then the long records on the model alone (see Model above). `make crossings` runs the short benches and every block bench
 at the ten crossings of process, supply, temperature and passives that the five sign-off
 corners do not reach (crossings/gursk.crossings.toml) and writes doc/crossings.rst, failures
 too. `make mismatch` runs 200 fixed-seed mismatch samples of the ac bench at tt and writes
-doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q. Both take
+doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q. The last two take
 `JOBS=N` for the number of simulations run at once (6 by default).
 
 ## Files
@@ -153,9 +190,10 @@ doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q
 |---|---|
 | spice/ | One subcircuit a block: gursk (top), gursk_bias, gursk_ref, gursk_fres, gursk_gain, gursk_buf, gursk_sel |
 | layout/ | Magic Tcl scripts that draw gursk_fres and gursk_gain |
-| tb/ | One ngspice deck a figure of the specification or a project row (restart, ramp and ramp10 for power-up), a code-change deck, tb/blocks/ with the block benches and tb/plots/ for the datasheet's curves |
-| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, the crossings and mismatch reports, the finger merge of the extracted cells, the own rule check and the layout pictures |
+| model/ | The Verilog-A model of the filter |
+| tb/ | One ngspice deck a figure of the specification or a project row (restart, ramp and ramp10 for power-up), a code-change deck, tb/blocks/ with the block benches, tb/model/ with the model bench's block, response and record decks, and tb/plots/ for the datasheet's curves |
+| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, the crossings and mismatch reports, the model bench with its fits and the model records, the finger merge of the extracted cells, the own rule check and the layout pictures |
 | crossings/ | The crossing corners, a configuration that only `make crossings` uses |
 | signoff/ | The sign-off configuration of the filter, one configuration a drawn cell, the locked limits and the open list |
-| doc/ | Datasheet with its curves (made by `make plots`), design review, design notes, and the generated crossings and mismatch reports |
-| tests/ | Tests of the scripts, with their inputs in tests/cases/, and tests/faults/ with the planted fault |
+| doc/ | Datasheet with its curves (made by `make plots` and `make records`), design review, design notes, and the generated crossings, mismatch and model records reports |
+| tests/ | Tests of the scripts, with their inputs in tests/cases/, and tests/faults/ with the planted faults |
