@@ -9,10 +9,11 @@ on-chip rppd resistor and the MIM capacitors rather than the MOS thresholds.
 Every figure here is from simulation with the core, both floating resistors and the gain
 stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
 unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
-that ``.ci/run`` made on a clean clone of commit cc78d57 (SIGNOFF OPEN, five corners), and the
+that ``.ci/run`` made on a clean clone of commit d063471 (SIGNOFF OPEN, five corners), and the
 transistor curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). The
 figures marked as model come from the Verilog-A model (model/gursk.va) through ``make records``
-on the same circuits, with the parameters that its bench fitted at each corner. Where a figure
+on the circuits and model of that commit, with the parameters that its bench fitted at each
+corner. Where a figure
 comes from another run, the text names it.
 
 Pins
@@ -242,12 +243,12 @@ Step response
 -------------
 
 A 100 mV input step at code 4 rises with about 1% of overshoot and then has a slow tail, which
-an ADC that samples a step must allow for. The tail comes from the bias lines, which follow
-the signal through the overlap of Mp1 and Mn3 above their filters' corner near 30 kHz and
-return slowly. At tt (``make plots``, extracted core) the output is within 1% of its final
-level 6.85 us after the step and within 0.1% after 18.82 us, where a second-order section of
-the same cutoff would take about 1.7 us to 0.1%. The same coupling shows as a droop of 0.26 dB
-in the passband between 10 kHz and 100 kHz.
+an ADC that samples a step must allow for. The tail comes from the bias lines, which follow the
+signal through the overlap of Mp1 and Mn3 above their filters' corner (16 to 31 kHz over the
+corners, model bench) and return slowly. At tt (``make plots``, extracted core) the output is
+within 1% of its final level 6.85 us after the step and within 0.1% after 18.82 us, where a
+second-order section of the same cutoff would take about 1.7 us to 0.1%. The same coupling shows
+as a droop of 0.26 dB in the passband between 10 kHz and 100 kHz.
 
 .. figure:: step.png
 
@@ -372,7 +373,7 @@ for each corner (build/signoff/gursk.sim.model/spec/model/CORNER/gursk_model.spi
 
 The model holds the two floating resistors as pairs of weak-inversion sides with one current a
 code, their terminal, mid and gate capacitances, the unit current's dependence on the
-resistor's common level, and the bias lines that follow the terminals above about 30 kHz. It
+resistor's common level, and the bias lines that follow the terminals above their corner. It
 holds the gain stage's transfer under a soft top with its inner pole and output resistance, the
 follower's transfer, output conductance and gate capacitance, the top level's capacitors and
 node loads, and ``vref`` as a level behind its output resistance. It gives no noise, draws no

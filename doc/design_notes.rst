@@ -413,20 +413,19 @@ Model missed a wrong unit count
    block run, and under the same slip its cutoff followed the transistors' to within 0.3%.
 
 Model distortion far below the transistors
-   With the gain stage's and the follower's large-signal transfer and the resistors' odd
-   tanh, the model gave -60.8 dBc at 200 mVpp at tt and -67.8 dBc at ss_cold, where the
-   thd rows read -54.9 and -55.6 dBc on the transistors. The gain stage with the follower
-   alone, driven from a source at 100 kHz, gave -60.6 dBc at tt. In a trial copy of the
-   filter at ss_cold with both replaced by linear sources, n2 still carried -56.9 dBc of
-   second harmonic, so the resistors make most of it. Every unit's current moves with the
-   resistor's common level, through Mn3's drain conductance (4% a volt, from the block at
-   two held levels) and through the bias lines above their corner, and the sides mix that
-   with the signal across them. With 100 mV of common level and 10 mV across R1 in
-   quadrature, the block drew 4.5 nA at twice the frequency at ss_cold, which is a
-   conductance moving by 15% a volt. The model now scales each resistor's unit current with
-   its common level and the line node, and adds the block's quadratic common-mode current.
-   Its THD at 200 mVpp came to -56.0 dBc at tt and -58.1 dBc at ss_cold (hand runs of the
-   model's THD deck on fitted parameters).
+   With the gain stage's and the follower's large-signal transfer and the resistors' odd tanh,
+   the model gave -60.8 dBc at 200 mVpp at tt and -67.8 dBc at ss_cold, where the thd rows read
+   -54.9 and -55.6 dBc on the transistors. The gain stage with the follower alone, driven from a
+   source at 100 kHz, gave -60.6 dBc at tt. In a trial copy of the filter at ss_cold with both
+   replaced by linear sources, n2 still carried -56.9 dBc of second harmonic, so the resistors
+   make most of it. Every unit's current moves with the resistor's common level, through Mn3's
+   drain conductance (4% a volt at ss_cold, from the block at two held levels) and through the
+   bias lines above their corner, and the sides mix that with the signal across them. With 100
+   mV of common level and 10 mV across R1 in quadrature, the block drew 4.5 nA at twice the
+   frequency at ss_cold, which is a conductance moving by 15% a volt. The model now scales each
+   resistor's unit current with its common level and the line node, and adds the block's
+   quadratic common-mode current. Its THD at 200 mVpp came to -56.0 dBc at tt and -58.1 dBc at
+   ss_cold (hand runs of the model's THD deck on fitted parameters).
 
 Soft top of the gain stage
    At ss_hot_bcs cell 2's input leaves saturation from about 150 mV above the input level,

@@ -39,8 +39,9 @@ and carries the long records that are too slow for the transistors.
 ## Results
 
 All figures below come from the `signoff run` of the three configurations in signoff/ that
-`.ci/run` made on a clean clone of commit cc78d57 (gursk SIGNOFF OPEN, 24 of 26 items;
-gursk_fres and gursk_gain SIGNOFF PASS; make check 474 s on 8 cores). The corners are tt (tt,
+`.ci/run` made on a clean clone of commit d063471 (gursk SIGNOFF OPEN, 25 of 26 items with
+the 30 MHz stopband open and all three planted faults caught; gursk_fres and gursk_gain SIGNOFF
+PASS; make check 662 s on 8 cores). The corners are tt (tt,
 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast
 passives), ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast
 passives).
@@ -91,13 +92,13 @@ doc/design_notes.rst explains each figure that moved by more than 3%.
 
 ## Model
 
-model/gursk.va is a behavioural model of the whole filter with the pins of the transistor
-macro. It holds the Sallen-Key built from the two floating resistors, each a pair of
-weak-inversion sides with their terminal, mid and gate capacitances and one current a code, the
-shared bias lines that follow the terminals above about 30 kHz, the gain stage's transfer with
-its inner pole, output resistance and soft top, the follower's transfer with its output
-conductance and gate capacitance, the top level's capacitors, and vref's level and output
-resistance. It gives no noise, draws no supply current and has no start-up.
+model/gursk.va is a behavioural model of the whole filter with the pins of the transistor macro.
+It holds the Sallen-Key built from the two floating resistors, each a pair of weak-inversion
+sides with their terminal, mid and gate capacitances and one current a code, the shared bias
+lines that follow the terminals above their corner (16 to 31 kHz over the corners), the gain
+stage's transfer with its inner pole, output resistance and soft top, the follower's transfer
+with its output conductance and gate capacitance, the top level's capacitors, and vref's level
+and output resistance. It gives no noise, draws no supply current and has no start-up.
 
 The model bench (`model`, scripts/model_bench.py with its decks in tb/model/) fits every
 parameter to block simulations at the corner of the run: the resistor at the eight codes with
