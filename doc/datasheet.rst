@@ -34,7 +34,7 @@ Pins
        2 pF are characterised.
    * - ``vref``
      - Output
-     - Signal level, about 1.09 V at tt, from a diode with 58 to 64 kohm of output
+     - Signal level, about 1.09 V at tt, from a diode with 55 to 65 kohm of output
        resistance at 10 kHz (model bench). Buffer it before it drives anything.
    * - ``sel0``, ``sel1``, ``sel2``
      - Input
