@@ -235,7 +235,7 @@ filter.
 .. figure:: startup.png
 
    Start-up from a 1 us supply ramp at code 4 (tt, extracted core, ``make plots``). ``vout``
-   climbs in steps as the bias core, the reference and the resistors' lines come up, and holds
+   climbs in steps while the bias and the reference come up, and holds
    within 5 mV of its final level from 20.9 us, while the internal ``start`` signal still keeps
    the line filters bypassed until 25.8 us.
 
@@ -247,8 +247,8 @@ an ADC that samples a step must allow for. The tail comes from the bias lines, w
 signal through the overlap of Mp1 and Mn3 above their filters' corner (16 to 31 kHz over the
 corners, model bench) and return slowly. At tt (``make plots``, extracted core) the output is
 within 1% of its final level 6.85 us after the step and within 0.1% after 18.82 us, where a
-second-order section of the same cutoff would take about 1.7 us to 0.1%. The same coupling shows
-as a droop of 0.26 dB in the passband between 10 kHz and 100 kHz.
+second-order Butterworth section at the same 0.913 MHz takes 1.8 us to 0.1% (by calculation).
+The same coupling shows as a droop of 0.26 dB in the passband between 10 kHz and 100 kHz.
 
 .. figure:: step.png
 
@@ -289,7 +289,8 @@ same run). PSRR is the stretch goal of the specification, 28.1 to 29.7 dB agains
 Stopband
 --------
 
-Above its notch the response rises again, to a floor of about 25 dB from 30 MHz to 100 MHz.
+Above its notch the response rises again, and from 30 MHz to 100 MHz the attenuation stays
+between about 25 and 29 dB.
 The feedback capacitor C1 hands the input current straight to ``vout``, where only the
 follower's output resistance, 0.52 to 0.65 kohm over the corners (model bench), holds it. The
 sign-off's rows at code 4 read 35.6 to 42.5 dB at 10 MHz, which meets the project's 34 dB, and
@@ -349,8 +350,9 @@ Distortion against level
 The specification holds THD at 200 mVpp, where the sign-off reads -54.9 to -58.2 dBc. The model
 carries the level up to 400 mVpp at 100 kHz, code 4, at the five corners (``make records``,
 doc/model_records.rst). Up to 250 mVpp every corner stays under -53 dBc. At ss_hot_bcs, the
-corner with the least headroom, cell 2 of the gain stage leaves saturation at the top of the
-swing from about 300 mVpp, and THD reaches -47 dBc at 300 mVpp and -35 dBc at 400 mVpp.
+corner with the least headroom, the gain stage's transfer bends over from about 150 mV above its
+input level (the model bench's sweep of the block), and THD reaches -47 dBc at 300 mVpp and -35
+dBc at 400 mVpp.
 
 .. figure:: thd_level.png
 

@@ -106,14 +106,13 @@ module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
         I(n2, vss) <+ gd * V(line, vss);
 
         // Second-order current of the terminals' common level
-        // Mn3 near its knee on mid and the lines give each terminal k2 times the square.
         I(vin, vss) <+ k2 * pow(V(vin, vss) - vref0, 2);
         I(n1, vss) <+ 2 * k2 * pow(V(n1, vss) - vref0, 2);
         I(n2, vss) <+ k2 * pow(V(n2, vss) - vref0, 2);
 
         // Unit current against each resistor's common level and the lines
-        // Mn3's drain conductance and the lines move every unit's current with the common
-        // level, and the sides then mix it with the signal across them.
+        // The sides mix this movement with the signal across them, which gives most of the
+        // filter's second harmonic.
         m1 = 1 + kcm * ((V(vin, vss) + V(n1, vss)) / 2 - vref0) + kline * V(line, vss);
         m2 = 1 + kcm * ((V(n1, vss) + V(n2, vss)) / 2 - vref0) + kline * V(line, vss);
 

@@ -288,8 +288,8 @@ def fit_limited(x, y, slope, span=0.3):
     """Level at zero, slope and coefficients 2 to 5 of a polynomial, then top and knee width.
 
     The stage's output is a fifth-order polynomial held under a soft top, with the given
-    slope at zero once the knee is applied. Cell 2 leaves saturation near the top of the
-    swing when hot at 3.0 V, which no polynomial alone follows.
+    slope at zero once the knee is applied. The stage bends over near the top of the swing
+    when hot at 3.0 V, which no polynomial alone follows.
     """
     mask = np.abs(x) <= span * (1 + 1e-9)
     if np.count_nonzero(mask) < 12:
