@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first transistor-level cut of gursk was built,
+Each entry is a design failure met while gursk was built,
 with its cause and the fix that went in. Figures are from ``signoff sim`` runs on the
 schematic unless a note says otherwise.
 
@@ -282,6 +282,87 @@ Cutoff low with 10 pF capacitors
    stage's input and the 1 kohm source add to the plan's estimate, and k was low. The
    capacitors were cut to 6.5 pF each, which puts the cutoff at 0.99 MHz at tt.
 
+Stopband held only by the follower
+   With the pin on the follower's source, the stopband at code 4 was 27.3 to 28.8 dB at 30 MHz
+   and about 25 dB at its least between 20 and 100 MHz over the five corners (sign-off run of
+   commit d063471, extracted core). Above a few MHz C1 hands the input current, vin / R1, to
+   the follower's source, where only its 0.58 kohm output resistance holds it against R1's
+   14.7 kohm. The same filter with an ideal follower read 55.7 dB at 30 MHz and 65.9 dB at
+   100 MHz at tt, and 53.0 dB at 30 MHz at ff_hot (scratch deck, extracted core), so the
+   resistors' own terminal capacitance leaves the fast corners near 53 dB with any follower. A
+   local loop cannot lower the output impedance enough there within the supply row, because
+   its unity gain stays below gm / C of its output device. A second follower for the pin, a
+   copy of the first, gained only 6 dB in a review deck, because the loop follower's
+   gate-source capacitance carries the feed-through back onto the gain stage's output. The
+   pin now sits behind a passive section outside the loop, rppd 1 kohm into 16 pF and rppd
+   7 kohm into 1 pF, whose two poles lie near 5.6 and 13 MHz with the 2 pF load. It costs no
+   current. Its price is the pin's output impedance (about 8 kohm), 28 uV of its own noise at
+   tt, and a few degrees of phase in the band.
+
+Output section that cost the codes their span
+   The first section, rppd 1.5 kohm into 12 pF and 2.5 kohm into 8 pF, read 57.9 dB at 30 MHz
+   at tt, but the codes bench read a span of 2.0025 there, and a fresh review read 1.98 at
+   ff_hot and 1.99 at ss_hot_bcs against the specification's 2:1. Its poles sat at 3.3 and
+   17 MHz, so it took 0.57 dB off code 7 at its cutoff and 0.13 dB off code 0. C1 had also
+   been cut to 16% below C2 to hold the fitted Q (see below), which raised the share of the
+   resistors' code-dependent capacitance in the loop. Three other sections were tried at tt
+   on the codes bench with the core extracted:
+
+   ============================= ================= ================ ==========
+   Section                       30 MHz, code 4    Least, 20-100 MHz Code span
+   ============================= ================= ================ ==========
+   1k into 12 pF, 4k into 2 pF   51.6 dB           48.5 dB          2.158
+   1k into 20 pF, 10k, no cap    57.4 dB           53.8 dB          2.132
+   1k into 16 pF, 7k into 1 pF   55.8 dB           52.2 dB          2.120
+   ============================= ================= ================ ==========
+
+   The second puts the pin's last pole on the load alone, so the response would follow
+   whatever capacitance the ADC presents. The third, with C1 equal to C2, is the design. It
+   keeps the two poles close with a high second resistor and a small last capacitor, which
+   gives the most attenuation for the least loss in the band. It reads 53.9 dB at 30 MHz at
+   ff_hot and 53.7 dB at ss_hot_bcs, with spans of 2.096 and 2.101 (codes and ac benches,
+   ``signoff sim``).
+
+Pole Q read through the output section
+   A second-order fit of the response at the pin reads the section's phase lag as a higher Q,
+   0.77 at tt for a loop whose own Q is 0.71. C1 was first cut below C2 until the fit at the
+   pin read 0.707. The fresh review then showed that the pin's magnitude drooped like a Q of
+   about 0.61 (0.24 dB at 300 kHz against 0.05 dB for a Butterworth), because real poles
+   outside the loop can only add droop. C1 now equals C2 within 1%, the loop's own pole Q is
+   0.707 at the follower's output, and the q rows fit the response there. The pin's response
+   is the Butterworth pair times the section's two real poles.
+
+Passband sag and slow step tail
+   The passband sagged 0.23 to 0.26 dB from 10 kHz to 100 kHz, and a 100 mV step settled to
+   0.1% in 18.8 us at tt. Signal coupled by gate-drain overlap onto filtered bias lines leaves
+   a pole-zero doublet below the band. In a scratch deck of the whole filter at tt, each line
+   was held by an ideal capacitor in turn. Holding the Mp1 line vbpr took the sag (1 kHz to
+   100 kHz) from 0.29 to 0.03 dB and holding the follower's source line from 0.29 to 0.27 dB.
+   The Mn3 line's coupling reaches the terminals only where vbpr no longer follows vbn through
+   branch C, that is above vbpr's filter corner. vbpr is now the diode node of branch C itself,
+   so it follows vbn through the band and the coupled signal cancels in the terminal currents.
+   The follower's source now sits straight on its diode. The sag is 0.001 dB and the step
+   settles to 0.1% in 1.85 us at tt (ac and settle benches, extracted core).
+
+Branch C noise with the Mp1 line unfiltered
+   With vbpr straight on branch C's eight units, the output noise at tt rose from 154 to
+   190 uV (scratch deck, extracted core, pin on the follower). The reference's share was
+   123 uV, most of it the channel noise of branch C's Mn3 copies, which now reaches every Mp1
+   unfiltered and leaves the terminals as a common current. The line's filter had bought about
+   110 uV in power, and the follower line's filter about 38 uV. Branch C was raised to 32 units,
+   which read 165 uV in the same deck for 14.4 uA more supply. With the output section, which
+   also cuts the noise above the band, the noise bench reads 146.6 uV at tt.
+
+Supply rejection by block
+   PSRR at 100 kHz was 29.3 dB at tt. The psrr_split bench gives each block its own supply and
+   drives one at a time. With the changes above PSRR reads 36.2 dB at tt. The gain stage alone
+   lets through -35.2 dB of the supply, the largest share that does not cancel against
+   another block. In a scratch deck of the gain stage on the schematic, cell 1's input at
+   l = 2 um (w = 16 um) raised that share to 40.6 dB, from its lower output conductance, but
+   took 0.27 dB off the gain. The input's l = 1 um holds the gain flat over temperature (see
+   Gain moving with temperature), and the trial was not taken. PSRR stays below the
+   specification's stretch goal of 40 dB, on the open list.
+
 Drawn core
 ----------
 
@@ -439,6 +520,17 @@ Soft top of the gain stage
 
 Benches and measurement scripts
 -------------------------------
+
+Function bench too long for CI
+   The function bench stepped at 2 ns over 80 us from power-up and took 632 s at ss_cold, the
+   longest run of the sign-off. It now steps at 5 ns and ends at 70 us, keeping the last 20 us.
+   At tt it reads a 4 MHz rejection of 32.52 dB against 32.38 dB at 2 ns, in 94 s.
+
+Settling below the solver's tolerance
+   The 0.1% band of a 100 mV step is about 160 uV on a node near 2.1 V, below what
+   reltol = 1e-4 resolves. The settle bench tightens the solver to reltol = 1e-6 for its
+   transient. At tt it reads 1.854 us there and 1.854 us at reltol = 1e-5 (scratch copy of the
+   deck, same circuit), so the figure does not rest on the tolerance.
 
 Supply current across code changes
    The first supply bench stepped through the codes in one transient and read 582 uA at code 4.

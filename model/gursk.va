@@ -6,7 +6,7 @@
 module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
     inout vin, vout, vref, sel0, sel1, sel2, vdd, vss;
     electrical vin, vout, vref, sel0, sel1, sel2, vdd, vss;
-    electrical n1, n2, mid1, mid2, line, gx, gout;
+    electrical n1, n2, mid1, mid2, line, gx, gout, vf, vm;
 
     // Reference level
     parameter real vref0 = 1.088 from (0:inf);
@@ -43,7 +43,14 @@ module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
     parameter real cn1 = 0 from [0:inf);
     parameter real cn2 = 0 from [0:inf);
     parameter real cgout = 0 from [0:inf);
+    parameter real cvf = 0 from [0:inf);
+    parameter real cvm = 0 from [0:inf);
     parameter real cvout = 0 from [0:inf);
+
+    // Output section, two RC poles from the follower to the pin
+    // cvm and cvout hold the section's capacitors.
+    parameter real rout1 = 1.5e3 from (0:inf);
+    parameter real rout2 = 2.5e3 from (0:inf);
 
     // Gain stage, open-circuit transfer about its input level, held softly under top
     // a1 is the polynomial's slope. The knee takes a1 / (1 + exp(-top / wtop)) at zero.
@@ -97,8 +104,8 @@ module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
         I(vref, vss) <+ (V(vref, vss) - vref0) / rref;
 
         // Shared bias lines
-        // Mp1 and Mn3 couple the terminals' mean level onto vbpr and vbn, which follow it above
-        // their filters' corner fd and move every unit's current by gd a terminal.
+        // Mp1 and Mn3 couple the terminals' mean level onto vbpr and vbn. Above the corner fd
+        // the two lines no longer move together, and every unit's current moves by gd a terminal.
         mean = (V(vin, vss) + 2 * V(n1, vss) + V(n2, vss)) / 4 - vref0;
         I(line, vss) <+ V(line, vss) + ddt(V(line, vss) - mean) / (`M_TWO_PI * fd);
         I(vin, vss) <+ gd * V(line, vss);
@@ -143,14 +150,20 @@ module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
         I(n1, vss) <+ gt * (V(n1, vss) - vref0) + ddt(ct * V(n1, vss));
         I(n2, vss) <+ gt * (V(n2, vss) - vref0) + ddt(ct * V(n2, vss));
 
-        // C1 to the output, C2 and the node loads to vss
-        I(n1, vout) <+ ddt(c1 * V(n1, vout));
+        // C1 to the follower, C2 and the node loads to vss
+        I(n1, vf) <+ ddt(c1 * V(n1, vf));
         I(n2, vss) <+ ddt(c2 * V(n2, vss));
         I(vin, vss) <+ ddt(cvin * V(vin, vss));
         I(n1, vss) <+ ddt(cn1 * V(n1, vss));
         I(n2, vss) <+ ddt(cn2 * V(n2, vss));
         I(gout, vss) <+ ddt(cgout * V(gout, vss));
+        I(vf, vss) <+ ddt(cvf * V(vf, vss));
+        I(vm, vss) <+ ddt(cvm * V(vm, vss));
         I(vout, vss) <+ ddt(cvout * V(vout, vss));
+
+        // Output section
+        I(vf, vm) <+ V(vf, vm) / rout1;
+        I(vm, vout) <+ V(vm, vout) / rout2;
 
         // Gain stage, its inner pole and its output resistance
         x = V(n2, vss) - vin0;
@@ -163,7 +176,7 @@ module gursk_model(vin, vout, vref, sel0, sel1, sel2, vdd, vss);
         // Follower, open-circuit transfer behind its output conductance
         y = V(gout, vss) - gout0;
         follower = b1 * y + b2 * pow(y, 2) + b3 * pow(y, 3) + b4 * pow(y, 4) + b5 * pow(y, 5);
-        I(vout, vss) <+ (V(vout, vss) - vout0 - follower) * gof + ddt(co * V(vout, vss));
-        I(gout, vout) <+ ddt(cgs * V(gout, vout));
+        I(vf, vss) <+ (V(vf, vss) - vout0 - follower) * gof + ddt(co * V(vf, vss));
+        I(gout, vf) <+ ddt(cgs * V(gout, vf));
     end
 endmodule

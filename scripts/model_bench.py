@@ -23,6 +23,12 @@ FLOOR_BAND_HZ = (20e6, 100e6)
 STOPBAND_MHZ = (10, 20, 30, 50, 100)
 
 
+# Lines of an ngspice log that mean the run did not do what its deck says
+FAILURE_SIGNS = ("simulation interrupted", "timestep too small", "too few parameters for subcircuit",
+                 "too many parameters for subcircuit", "is not a valid", "undefined parameter",
+                 "unable to open input file", "unknown subckt", "no such vector")
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
              "SIGNOFF_TEMP")
@@ -32,7 +38,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_deck(folder, name, title, includes, body, control=()):
+def run_deck(folder, name, title, includes, body, control=(), label="model"):
     """Write a deck from its title, includes and body, run ngspice on it, return its log."""
     lines = [title] + [f".include {path}" for path in includes]
     for line in body.splitlines()[1:]:
@@ -42,14 +48,13 @@ def run_deck(folder, name, title, includes, body, control=()):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"model: running {name}", flush=True)
+    print(f"{label}: running {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+           if line.lower().startswith(("error", "fatal")) or any(sign in line.lower() for sign in FAILURE_SIGNS)]
     if result.returncode != 0 or bad:
         raise FitError(f"ngspice failed on {name} (exit {result.returncode}): {'; '.join(bad[:3])}")
     return log
@@ -63,20 +68,38 @@ def deck_text(root, name):
         return handle.read()
 
 
+def device_values(folder, header, name, devices, analysis, value):
+    """Simulate devices alone, each given as (instance lines, let expression), and read one value each."""
+    body = [f"* gursk model fit, {name}"]
+    for lines, _ in devices.values():
+        body.extend(lines)
+    body += [".control", "set num_threads=1", analysis]
+    for device, (_, expression) in devices.items():
+        body.append(f"let {value}_{device} = {expression}")
+        body.append(f'echo "{value}_{device} = $&{value}_{device}"')
+    body += [".endc", ".end"]
+    log = run_deck(folder, name.split()[0], f"* gursk model fit, {name}", [header], "\n".join(body))
+    found = model_fit.figures(log)
+    return {device: found[f"{value}_{device}"] for device in devices if f"{value}_{device}" in found}
+
+
 def mim_capacitance(folder, header, mim):
     """Simulate each cap_cmim of the top level alone at 1 MHz and return its farads."""
-    body = ["* gursk model fit, MIM capacitors of the top level"]
-    for name, (_, _, width, length) in mim.items():
-        body.append(f"v_{name} p_{name} 0 dc 0 ac 1")
-        body.append(f"x_{name} p_{name} 0 cap_cmim w={width:.6g} l={length:.6g}")
-    body += [".control", "ac lin 1 1meg 1meg"]
-    for name in mim:
-        body.append(f"let c_{name} = -imag(i(v_{name}))/(2*pi*1e6)")
-        body.append(f'echo "c_{name} = $&c_{name}"')
-    body += [".endc", ".end"]
-    log = run_deck(folder, "caps", "* gursk model fit, MIM capacitors", [header], "\n".join(body))
-    found = model_fit.figures(log)
-    return {name: found[f"c_{name}"] for name in mim if f"c_{name}" in found}
+    devices = {name: ([f"v_{name} p_{name} 0 dc 0 ac 1",
+                       f"x_{name} p_{name} 0 cap_cmim w={width:.6g} l={length:.6g}"],
+                      f"-imag(i(v_{name}))/(2*pi*1e6)")
+               for name, (_, _, width, length) in mim.items()}
+    return device_values(folder, header, "caps of the top level", devices, "ac lin 1 1meg 1meg", "c")
+
+
+def rppd_resistance(folder, header, rppd):
+    """Simulate each rppd of the top level alone near the follower's level and return its ohms."""
+    devices = {name: ([f"v_{name} p_{name} 0 dc 2.0",
+                       f"x_{name} p_{name} q_{name} 0 rppd w={width:.6g} l={length:.6g} b={bends}",
+                       f"vq_{name} q_{name} 0 dc 1.99"],
+                      f"0.01/i(vq_{name})")
+               for name, (_, _, width, length, bends) in rppd.items()}
+    return device_values(folder, header, "rppd resistors of the top level", devices, "op", "r")
 
 
 def fit(root, env):
@@ -119,10 +142,11 @@ def fit(root, env):
               model_fit.read_dc(os.path.join(folder, "amp_dc.txt"), 2)]
     amplifier = model_fit.fit_amplifier(*tables)
 
-    # Sum the top level's capacitors
+    # Sum the top level's capacitors and place its resistors
     with open(os.path.join(root, TOP)) as handle:
-        mim, plain = model_fit.top_capacitors(handle.read())
+        mim, plain, rppd = model_fit.top_devices(handle.read())
     capacitors = model_fit.assign_capacitors(mim, plain, mim_capacitance(folder, header, mim))
+    resistors = model_fit.assign_resistors(rppd, rppd_resistance(folder, header, rppd))
 
     for name in ("vref_v", "rref_kohm"):
         if name not in levels:
@@ -141,6 +165,7 @@ def fit(root, env):
     for code, conductance in enumerate(resistor["g_codes"]):
         parameters[f"is{code}"] = conductance * nvt
     parameters.update(capacitors)
+    parameters.update(resistors)
     for name in ("gout0", "a1", "a2", "a3", "a4", "a5", "top", "wtop", "fx", "rg", "cg", "cin",
                  "vout0", "b1", "b2", "b3", "b4", "b5", "gof", "cgs", "co"):
         parameters[name] = amplifier[name]

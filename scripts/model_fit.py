@@ -380,8 +380,10 @@ def fit_amplifier(drive, gout, vout, dc):
 
 
 TOP_LOADS = {("vin", "vss"): "cvin", ("n1", "vss"): "cn1", ("n2", "vss"): "cn2",
-             ("gout", "vss"): "cgout", ("vout", "vss"): "cvout"}
-FILTER_CAPACITORS = {("n1", "vout"): "c1", ("n2", "vss"): "c2"}
+             ("gout", "vss"): "cgout", ("vf", "vss"): "cvf", ("vm", "vss"): "cvm",
+             ("vout", "vss"): "cvout"}
+FILTER_CAPACITORS = {("n1", "vf"): "c1", ("n2", "vss"): "c2"}
+OUTPUT_RESISTORS = {("vf", "vm"): "rout1", ("vm", "vout"): "rout2"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -392,14 +394,15 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def top_capacitors(netlist, top="gursk"):
-    """Capacitors of the top subcircuit: MIM instances by their w and l, plain ones by value.
+def top_devices(netlist, top="gursk"):
+    """Capacitors and resistors of the top subcircuit.
 
-    Returns (mim, plain), where mim maps an instance name to (node, node, w, l) and plain maps
-    a name to (node, node, farads). Any other device but a subcircuit of a block fails.
+    Returns (mim, plain, rppd): mim maps an instance name to (node, node, w, l), plain maps a
+    name to (node, node, farads) and rppd maps a name to (node, node, w, l, b). Any other
+    device but a subcircuit of a block fails.
     """
     inside = False
-    mim, plain = {}, {}
+    mim, plain, rppd = {}, {}, {}
     for number, raw in enumerate(netlist.splitlines(), 1):
         line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
@@ -413,12 +416,19 @@ def top_capacitors(netlist, top="gursk"):
         if words[0].lower() == ".ends":
             break
         kind = words[0][0].lower()
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
         if kind == "x" and "cap_cmim" in words:
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
             if "w" not in parameters or "l" not in parameters or words.index("cap_cmim") != 3:
                 raise FitError(f"line {number}: cap_cmim needs two nodes, w and l: {line!r}")
             mim[words[0]] = (words[1], words[2], spice_number(parameters["w"]),
                              spice_number(parameters["l"]))
+        elif kind == "x" and "rppd" in words:
+            if "w" not in parameters or "l" not in parameters or words.index("rppd") != 4:
+                raise FitError(f"line {number}: rppd needs two nodes, a body, w and l: {line!r}")
+            if words[3] != "vss":
+                raise FitError(f"line {number}: the model holds rppd with its body on vss only: {line!r}")
+            rppd[words[0]] = (words[1], words[2], spice_number(parameters["w"]),
+                              spice_number(parameters["l"]), int(parameters.get("b", "0")))
         elif kind == "x" and words[-1].startswith("gursk_"):
             continue
         elif kind == "c" and len(words) == 4:
@@ -429,7 +439,23 @@ def top_capacitors(netlist, top="gursk"):
         raise FitError(f"no subcircuit {top}")
     if not mim:
         raise FitError(f"no cap_cmim in {top}")
-    return mim, plain
+    return mim, plain, rppd
+
+
+def assign_resistors(rppd, ohms):
+    """Place the top level's rppd resistors in the model's output section."""
+    result = {name: 0.0 for name in OUTPUT_RESISTORS.values()}
+    for name, (a, b, _, _, _) in rppd.items():
+        if name not in ohms:
+            raise FitError(f"no simulated resistance for {name}")
+        target = OUTPUT_RESISTORS.get(tuple(sorted((a, b))))
+        if target is None:
+            raise FitError(f"{name} sits between {a} and {b}, where the model has no resistor")
+        result[target] += ohms[name]
+    for name, value in result.items():
+        if value <= 0:
+            raise FitError(f"the top level has no {name}")
+    return result
 
 
 def pair(a, b):

@@ -44,8 +44,8 @@ xmb24 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
 
 * Mn3 line filter, bypassed while start is high
 * The long NMOS sit near threshold, so the resistance is about 70 Mohm at tt and 45 to 350 Mohm
-* over corners and crossings, into 10 to 12 pF, a corner of 40 to 330 Hz. The line's own kT/C
-* noise then lies far below vbpr's corner, where vbpr follows it. The resistor gates sit on pa,
+* over corners and crossings, into 10 to 12 pF, a corner of 40 to 330 Hz. Branch C copies the
+* line's own kT/C noise onto vbpr, so it cancels in the terminals. The resistor gates sit on pa,
 * not vdd, because their channel capacitance would couple supply ripple onto vbn.
 xmrn1 vbnr pa rn1 vss sg13_hv_nmos w=0.5u l=100u
 xmrn2 rn1 pa rn2 vss sg13_hv_nmos w=0.5u l=100u
@@ -54,18 +54,43 @@ xmsn vbn start vbnr vss sg13_hv_nmos w=2u l=0.5u
 xmcn1 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
 xmcn2 vss vbn vss vss sg13_hv_pmos w=40u l=25u ng=4
 
-* Branch C, eight units copy the Mn3 current back into a PMOS line
-* Every Mp1 in the resistors sits on this line, so noise on vbn moves Mp1 and Mn3 by the
-* same current and leaves the terminals.
-xmc1 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc2 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc3 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc4 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc5 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc6 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc7 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmc8 pc pc vdd vdd sg13_hv_pmos w=1u l=10u
-xmcc pc vcg md vss sg13_hv_nmos w=40u l=1u ng=2
+* Branch C, copy the Mn3 current back into the PMOS line
+* Every Mp1 in the resistors sits on this diode line, unfiltered, so it follows vbn through the
+* band and whatever couples onto vbn moves Mp1 and Mn3 by the same current. The branch's own
+* noise reaches every Mp1 unfiltered, and its 32 units keep that share down.
+xmc1 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc2 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc3 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc4 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc5 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc6 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc7 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc8 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc9 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc10 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc11 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc12 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc13 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc14 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc15 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc16 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc17 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc18 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc19 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc20 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc21 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc22 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc23 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc24 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc25 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc26 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc27 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc28 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc29 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc30 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc31 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmc32 vbpr vbpr vdd vdd sg13_hv_pmos w=1u l=10u
+xmcc vbpr vcg md vss sg13_hv_nmos w=160u l=1u ng=8
 
 * Hold the Mn3 copies at the replica's drain level
 * A unit into a cascode replica stacked on an Mn3 diode puts md at vbn, so the copies and the
@@ -74,26 +99,38 @@ xmcc pc vcg md vss sg13_hv_nmos w=40u l=1u ng=2
 xmg1 vcg vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmg2 vcg vcg vcx vss sg13_hv_nmos w=5u l=1u                $ xmcc's density at one unit
 xmg3 vcx vcx vss vss sg13_hv_nmos w=3u l=10u               $ Mn3 replica
-xmc9 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc10 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc11 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc12 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc13 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc14 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc15 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc16 md vbn vss vss sg13_hv_nmos w=3u l=10u
-
-* Mp1 line filter, bypassed while start is high
-* Its corner must sit well above the Mn3 line's, so that vbpr follows vbn's noise. The
-* resistor's n-well sits on pc, because with the well on vdd the body effect raised it so far
-* at ss, 3.0 V, 125 C that vbpr crept back with a time constant near 60 us after start fell.
-xmrp vbpr vss pc pc sg13_hv_pmos w=1u l=15u
-xmsp vbpr startb pc vdd sg13_hv_pmos w=2u l=0.5u
-xmcp1 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
-xmcp2 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
-xmcp3 vdd vbpr vdd vdd sg13_hv_pmos w=40u l=25u ng=4
-xmip startb start vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmin startb start vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmc33 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc34 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc35 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc36 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc37 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc38 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc39 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc40 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc41 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc42 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc43 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc44 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc45 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc46 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc47 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc48 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc49 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc50 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc51 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc52 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc53 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc54 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc55 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc56 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc57 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc58 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc59 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc60 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc61 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc62 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc63 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmc64 md vbn vss vss sg13_hv_nmos w=3u l=10u
 
 * Wire load estimate, 50 fF on each line, which spans both floating resistors
 cwvbn vbn vss 50f

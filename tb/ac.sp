@@ -29,8 +29,10 @@ let offset_mv = 1000*(v(xdut.n2) - v(vin))
 echo "offset_mv = $&offset_mv"
 
 * Response from the source
-ac dec 100 1k 100meg
-wrdata ac_resp.txt v(vout)
+* The loop's pole pair is fitted at the follower's output, ahead of the output section's
+* real poles.
+ac dec 100 1k 120meg
+wrdata ac_loop.txt v(xdut.vf)
 let resp = db(v(vout))
 let inout = db(v(vout)/v(vin))
 meas ac g0 find resp at=10k
@@ -53,12 +55,21 @@ echo "peaking_db = $&peaking_db"
 * Stopband, against the passband
 meas ac a4 find rel at=4meg
 meas ac a10 find rel at=10meg
+meas ac a20 find rel at=20meg
 meas ac a30 find rel at=30meg
+meas ac a100 find rel at=100meg
+meas ac least max rel from=20meg to=100meg
 let atten4_db = -a4
 let atten10_db = -a10
+let atten20_db = -a20
 let atten30_db = -a30
+let atten100_db = -a100
+let floor_db = -least
 echo "atten4_db = $&atten4_db"
 echo "atten10_db = $&atten10_db"
+echo "atten20_db = $&atten20_db"
 echo "atten30_db = $&atten30_db"
+echo "atten100_db = $&atten100_db"
+echo "floor_db = $&floor_db"
 .endc
 .end

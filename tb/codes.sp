@@ -23,6 +23,8 @@ set num_threads=1
 * Each analysis opens a new plot that hides the vectors of the one before.
 setplot const
 let fcs = vector(8)
+let a30s = vector(8)
+let floors = vector(8)
 let code = 0
 let vsupply = 0
 
@@ -43,14 +45,18 @@ while const.code < 8
   alter vs0 dc = $&level0
   alter vs1 dc = $&level1
   alter vs2 dc = $&level2
-  ac dec 100 10k 10meg
-  set response = "codes_resp{$&const.code}.txt"
-  wrdata $response v(vout)
+  ac dec 100 1k 120meg
+  set response = "codes_loop{$&const.code}.txt"
+  wrdata $response v(xdut.vf)
   let resp = db(v(vout))
-  meas ac g0 find resp at=100k
+  meas ac g0 find resp at=10k
   let rel = resp - g0
   meas ac fc when rel=-3 fall=1
+  meas ac a30 find rel at=30meg
+  meas ac least max rel from=20meg to=100meg
   let const.fcs[const.code] = fc/1e6
+  let const.a30s[const.code] = -a30
+  let const.floors[const.code] = -least
   let const.code = const.code + 1
 end
 
@@ -72,6 +78,16 @@ echo "fc4_mhz = $&fc4_mhz"
 echo "fc5_mhz = $&fc5_mhz"
 echo "fc6_mhz = $&fc6_mhz"
 echo "fc7_mhz = $&fc7_mhz"
+
+* Stopband at the end codes
+let atten30_c0_db = a30s[0]
+let atten30_c7_db = a30s[7]
+let floor_c0_db = floors[0]
+let floor_c7_db = floors[7]
+echo "atten30_c0_db = $&atten30_c0_db"
+echo "atten30_c7_db = $&atten30_c7_db"
+echo "floor_c0_db = $&floor_c0_db"
+echo "floor_c7_db = $&floor_c7_db"
 
 * Each code must cut off above the one below it
 let monotonic = 1

@@ -28,7 +28,7 @@ alter vsigs dc = vrs
 
 * Read the saturation margins of the cascodes and of MP2, drain-source voltage less vdss
 let bias_cascode_v = v(xslow.xbias.x2) - v(xslow.xbias.nd) - @n.xslow.xbias.xmpc2.nsg13_hv_pmos[vdss]
-let ref_cascode_v = v(xslow.xref.pc) - v(xslow.xref.md) - @n.xslow.xref.xmcc.nsg13_hv_nmos[vdss]
+let ref_cascode_v = v(xslow.vbpr) - v(xslow.xref.md) - @n.xslow.xref.xmcc.nsg13_hv_nmos[vdss]
 let core_mp2_v = v(xslow.xbias.nr) - v(xslow.xbias.x2) - @n.xslow.xbias.xmp2.nsg13_hv_pmos[vdss]
 let mid_offset_mv = 1e3*(v(xslow.xref.md) - v(xslow.vbn))
 let saturation_margin_v = bias_cascode_v

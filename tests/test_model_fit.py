@@ -271,27 +271,51 @@ def test_figures_reads_echo_lines_and_rejects_garbage():
 
 
 def test_top_capacitors_of_the_filter():
-    print("model_fit: capacitors of spice/gursk.spice")
+    print("model_fit: capacitors and resistors of spice/gursk.spice")
     with open(TOP) as handle:
-        mim, plain = model_fit.top_capacitors(handle.read())
-    assert len(mim) == 8
-    assert mim["xc1a"] == ("n1", "vout", pytest.approx(40.9e-6), pytest.approx(40.9e-6))
-    farads = {name: (2.5e-12 if name.startswith("xc1") else 2.37e-12) for name in mim}
+        mim, plain, rppd = model_fit.top_devices(handle.read())
+    assert len(mim) == 13
+    assert mim["xc1a"] == ("n1", "vf", pytest.approx(39.6e-6), pytest.approx(39.6e-6))
+    farads = {name: (2.5e-12 if name.startswith("xc1") else 2.0e-12) for name in mim}
     result = model_fit.assign_capacitors(mim, plain, farads)
     assert result["c1"] == pytest.approx(10e-12)
-    assert result["c2"] == pytest.approx(9.48e-12)
+    assert result["c2"] == pytest.approx(8e-12)
+    assert result["cvm"] == pytest.approx(8e-12 + 30e-15)
+    assert result["cvout"] == pytest.approx(2e-12 + 30e-15)
     assert result["cn1"] == pytest.approx(0.53e-12)
     assert result["cvin"] == pytest.approx(0.24e-12)
+    assert sorted(rppd) == ["xrout1", "xrout2"]
+    ohms = {"xrout1": 1e3, "xrout2": 7e3}
+    assert model_fit.assign_resistors(rppd, ohms) == {"rout1": 1e3, "rout2": 7e3}
 
 
 def test_top_capacitors_reject_an_unknown_device():
     with open(os.path.join(CASES, "model_top_resistor.spice")) as handle:
         with pytest.raises(FitError, match="no place"):
-            model_fit.top_capacitors(handle.read())
+            model_fit.top_devices(handle.read())
+
+
+def test_resistors_in_the_wrong_place_or_missing_fail():
+    rppd = {"xr": ("vf", "vout", 2e-6, 10e-6, 0)}
+    with pytest.raises(FitError, match="no resistor"):
+        model_fit.assign_resistors(rppd, {"xr": 1e3})
+    rppd = {"xr": ("vm", "vf", 2e-6, 10e-6, 0)}
+    with pytest.raises(FitError, match="no rout2"):
+        model_fit.assign_resistors(rppd, {"xr": 1e3})
+    with pytest.raises(FitError, match="no simulated resistance"):
+        model_fit.assign_resistors(rppd, {})
+
+
+def test_rppd_with_its_body_off_vss_fails():
+    netlist = (".subckt gursk vin vout vref sel0 sel1 sel2 vdd vss\n"
+               "xc1 n1 vf cap_cmim w=10u l=10u\n"
+               "xr vf vm vdd rppd w=2u l=10u\n.ends\n")
+    with pytest.raises(FitError, match="body on vss"):
+        model_fit.top_devices(netlist)
 
 
 def test_capacitor_between_unknown_nodes_fails():
-    mim = {"xc1": ("n1", "vout", 1e-5, 1e-5), "xc2": ("n2", "vss", 1e-5, 1e-5)}
+    mim = {"xc1": ("n1", "vf", 1e-5, 1e-5), "xc2": ("n2", "vss", 1e-5, 1e-5)}
     plain = {"cbad": ("vin", "vout", 1e-15)}
     with pytest.raises(FitError, match="no capacitor"):
         model_fit.assign_capacitors(mim, plain, {"xc1": 1e-12, "xc2": 1e-12})
@@ -299,7 +323,7 @@ def test_capacitor_between_unknown_nodes_fails():
 
 def test_missing_top_fails():
     with pytest.raises(FitError, match="no subcircuit"):
-        model_fit.top_capacitors("* nothing\n.subckt other a b\n.ends\n")
+        model_fit.top_devices("* nothing\n.subckt other a b\n.ends\n")
 
 
 # Response figures of the bench

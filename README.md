@@ -6,8 +6,9 @@ selectable in eight linear steps by three static pins. Its two resistors are flo
 resistors, each a pair of PPN current branches (PMOS source, PMOS diode in weak inversion, NMOS
 sink) joined at a shared mid node, so the resistance is set by a weak-inversion gm that a
 constant-gm bias ties to an rppd resistor. A gain stage of two PPN cells sets k, and a PMOS
-follower inside the loop drives the feedback capacitor and the load. Every block is hand-written
-SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices. The core, both floating resistors and
+follower inside the loop drives the feedback capacitor. A passive section of two RC poles
+(rppd and cap_cmim) outside the loop keeps the input's feed-through by C1 off the pin. Every
+block is hand-written SPICE on the kit's sg13_hv MOS, cap_cmim and rppd devices. The core, both floating resistors and
 the gain stage, is drawn in Magic from the kit's device generators by the Tcl scripts in
 layout/, and every filter bench simulates it as extracted from that layout. A Verilog-A model
 (model/gursk.va, compiled by OpenVAF) takes its parameters from block simulations at each corner
@@ -15,11 +16,11 @@ and carries the long records that are too slow for the transistors.
 
 ```
              R1 (gursk_fres)        R2 (gursk_fres)
- vin ───────[a          b]── n1 ──[a          b]── n2 ──► gursk_gain ──► gursk_buf ──┬── vout
-                             │                     │                                 │
-                             └──────── C1 ─────────┼─────────────────────────────────┘
-                                                   C2
-                                                   │
+ vin ───────[a          b]── n1 ──[a          b]── n2 ──► gursk_gain ──► gursk_buf ──┬── vf ──[1k]──┬──[7k]──┬── vout
+                             │                     │                                 │              │        │
+                             └──────── C1 ─────────┼─────────────────────────────────┘            16 pF     1 pF
+                                                   C2                                               │        │
+                                                   │                                               vss      vss
                                                   vss
  gursk_bias ── vbp, start ──► gursk_ref ── vref (signal level), vbn (Mn3 line), vbpr (Mp1 line) ──► R1, R2
  gursk_bias ── vbp ──► gursk_buf (own source line)
