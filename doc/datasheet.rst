@@ -4,16 +4,17 @@ gursk datasheet
 gursk is a second-order Butterworth low-pass filter for the input of a telemetry ADC on
 IHP SG13G2. It runs from 3.0 V to 3.6 V over -40 C to 125 C and needs no external bias. The
 cutoff is set by three static select pins in eight linear steps around 1 MHz, and it follows an
-on-chip rppd resistor and the MIM capacitors rather than the MOS thresholds.
+on-chip rppd resistor and the MIM capacitors rather than the MOS thresholds. A passive section
+of two RC poles between the loop and the pin keeps the stopband at 50 dB or more from 20 MHz to
+100 MHz.
 
 Every figure here is from simulation with the core, both floating resistors and the gain
 stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
 unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
-that ``.ci/run`` made on a clean clone of commit d063471 (SIGNOFF OPEN, five corners), and the
+that ``.ci/run`` made on a clean clone of commit 076151c (SIGNOFF PASS, five corners), and the
 transistor curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). The
 figures marked as model come from the Verilog-A model (model/gursk.va) through ``make records``
-on the circuits and model of that commit, with the parameters that its bench fitted at each
-corner. Where a figure
+on the same circuits, with the parameters that its bench fitted at each corner. Where a figure
 comes from another run, the text names it.
 
 Pins
@@ -30,8 +31,9 @@ Pins
      - Signal input, centred on ``vref``. Drive it from a source of 1 kohm or less.
    * - ``vout``
      - Output
-     - Filter output, about 2.06 V DC at tt and up to 2.38 V at 3.0 V and 125 C. Loads up to
-       2 pF are characterised.
+     - Filter output behind the output section, about 2.06 V DC at tt and up to 2.37 V at
+       3.0 V and 125 C, with 8.2 to 9.6 kohm of output impedance at 1 MHz. The response is
+       characterised with a 2 pF load.
    * - ``vref``
      - Output
      - Signal level, about 1.09 V at tt, from a diode with 55 to 65 kohm of output
@@ -52,14 +54,18 @@ stage off its design point. ``vref`` is the gate and drain of a diode with tens 
 output resistance. Load it with nothing, or buffer it, because any current drawn from it
 shifts the level that it gives.
 
-``vout`` sits about 1.0 V above ``vin`` (2.06 V at tt, 2.38 V at ss_hot_bcs). The passband
+``vout`` sits about 1.0 V above ``vin`` (2.06 V at tt, 2.37 V at ss_hot_bcs). The passband
 gain is 4.0 dB, so a signal of 200 mVpp at the input leaves about 320 mVpp at the output.
 
-The pole Q is 0.688 to 0.711 at code 4 over the five corners, and within 3.8% of 0.707 over
-the eight codes at tt, so the response is close to maximally flat at every code. The feedback
-capacitor C1 is about 6% larger than C2 to reach that Q against the device capacitance on the
-two filter nodes. The drawn resistors' wiring and wells add capacitance there, which leaves Q
-about 1.6% under the schematic's.
+The Sallen-Key loop ends at the follower's output, node ``vf``, which drives the feedback
+capacitor C1. The pin follows through a ladder of rppd 1 kohm into 16 pF and rppd 7 kohm into
+1 pF, whose two real poles lie near 5.6 and 13 MHz with the 2 pF load. The loop's pole Q,
+fitted at ``vf``, is 0.707 to 0.723 at code 4 over the five corners and within 1.1% of 0.707
+over the eight codes at tt. C1 equals C2 within 1%, which sets that Q against the device
+capacitance on the two filter nodes and the ladder's load on ``vf``. The loop's slight excess
+Q makes up for the ladder's droop, and at tt the pin is 0.06 dB down at 300 kHz and 0.39 dB
+down at 500 kHz (``make plots``), as a Butterworth section with the same 0.90 MHz cutoff
+would be.
 
 Select pins
 -----------
@@ -82,87 +88,87 @@ static inputs and must be held at full CMOS levels.
      - 6
      - 7
    * - tt
-     - 0.550
-     - 0.650
-     - 0.749
-     - 0.845
-     - 0.942
-     - 1.033
-     - 1.124
-     - 1.212
+     - 0.534
+     - 0.629
+     - 0.722
+     - 0.810
+     - 0.898
+     - 0.978
+     - 1.058
+     - 1.133
    * - ss_cold
-     - 0.454
-     - 0.538
-     - 0.620
-     - 0.701
-     - 0.782
-     - 0.858
-     - 0.935
-     - 1.009
+     - 0.441
+     - 0.521
+     - 0.599
+     - 0.673
+     - 0.747
+     - 0.815
+     - 0.882
+     - 0.946
    * - ff_hot
-     - 0.677
-     - 0.799
-     - 0.919
-     - 1.035
-     - 1.153
-     - 1.263
-     - 1.373
-     - 1.479
+     - 0.656
+     - 0.771
+     - 0.882
+     - 0.989
+     - 1.094
+     - 1.191
+     - 1.286
+     - 1.376
    * - ss_hot
-     - 0.461
-     - 0.544
-     - 0.626
-     - 0.707
-     - 0.788
-     - 0.864
-     - 0.941
-     - 1.015
+     - 0.447
+     - 0.526
+     - 0.603
+     - 0.678
+     - 0.751
+     - 0.819
+     - 0.886
+     - 0.950
    * - ss_hot_bcs
-     - 0.666
-     - 0.785
-     - 0.903
-     - 1.017
-     - 1.134
-     - 1.242
-     - 1.351
-     - 1.455
+     - 0.644
+     - 0.757
+     - 0.866
+     - 0.971
+     - 1.076
+     - 1.170
+     - 1.264
+     - 1.353
 
-The steps are nearly equal in frequency, about 0.1 MHz at tt, and the span from code 0 to
-code 7 is 2.19 to 2.22, below the unit ratio of 2.4. The device capacitance of the units that
-are on grows with the code, and the 1 kohm source and the follower's output resistance weigh
-more at high codes. The codes bench takes each cutoff 3 dB below the gain at 100 kHz, while the
-ac bench takes it 3 dB below the gain at 10 kHz. Code 4 therefore reads 0.942 MHz here and
-0.914 MHz in the electrical characteristics at tt, and the difference is the passband droop.
+The steps are nearly equal in frequency, about 0.09 MHz at tt, and the span from code 0 to
+code 7 is 2.10 to 2.14, below the unit ratio of 2.4. The device capacitance of the units that
+are on grows with the code, the 1 kohm source and the follower's output resistance weigh more
+at high codes, and the output section's poles take more off code 7 at its cutoff than off code
+0. Every bench takes the cutoff 3 dB below the gain at 10 kHz, so this table and the electrical
+characteristics agree at code 4.
 
 A code change glitches the output briefly. The switched units keep their Mn3 on the resistors'
 mid node and dump their Mp1 current there when off, so the bias lines carry almost no charge
-from a change. From code 0 to code 7 (``signoff sim`` of the codechange bench on the circuits
-of the tables, extracted core) the output moves by 47 to 72 mV and is back within 5 mV of its
-new level 0.6 to 0.9 us after the change at tt, ss_cold, ff_hot and ss_hot_bcs. The Mn3 line
-steps by 0.32 mV at most, at ss_cold, against 0.13 mV on the schematic of commit e8d16a5. In
-the drawn resistor a, b and mid couple 25 fF onto that line.
+from a change. From code 0 to code 7 at tt (``make plots``, extracted core) the output moves by
+44 mV and is back within 5 mV of its new level 0.58 us after the change. The codechange bench
+was not run at the other corners on these circuits. On the circuits of commit d063471 it read
+47 to 72 mV and 0.6 to 0.9 us at tt, ss_cold, ff_hot and ss_hot_bcs.
 
 .. figure:: codechange.png
 
    ``vout`` against its final level across a change from code 0 to code 7 at 80 us, with
-   10 ns edges on the select pins (tt, extracted core, ``make plots``). The peak is 56.5 mV and
-   the output is back within 5 mV 0.77 us after the change. Its level then creeps by under
-   1 mV over the next 10 us while the bias lines settle.
+   10 ns edges on the select pins (tt, extracted core, ``make plots``). The peak is 44.1 mV and
+   the output is back within 5 mV 0.58 us after the change.
 
 .. figure:: response.png
 
    Response from the 1 kohm source to ``vout`` with a 2 pF load, at the eight codes.
 
-Above its notch, between 5 and 10 MHz, the response rises again. The section Stopband below
-gives the floor that this leaves.
+Above its notch, between 5 and 10 MHz, the response rises again, to 48.3 dB below the passband
+near 13 MHz at code 7 and 50.7 dB near 9 MHz at code 0 (tt), and then falls. The section
+Stopband below gives its figures.
 
 Power-up
 --------
 
 gursk needs no enable or reset. The bias core starts by itself whenever it carries no current,
 from a supply ramp or with the supply already up, and the start-up circuit draws 0.09 to
-0.25 uA once the core runs (hand runs at the five corners). While the internal ``start`` signal is high, bypasses short the
-filters of the three bias lines so that they charge quickly. A timer then releases ``start``,
+0.25 uA once the core runs (hand runs at the five corners). While the internal ``start`` signal
+is high, bypasses short the filters of the two filtered bias lines, ``vbp`` and the Mn3 line,
+so that they charge quickly. The Mp1 line and the follower's source line have no filter. A timer then releases ``start``,
 25 us after a 1 us ramp at tt in the bias block bench, but only once a copy of the reference's
 signal-level branch shows that the supply leaves the reference enough headroom. On fast ramps the timer
 also waits while the supply still rises faster than about 20 V/ms. On slower ramps ``start``
@@ -180,23 +186,23 @@ doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps (extracted cor
      - ss_hot
      - ss_hot_bcs
    * - Restart, core held off with the supply up
-     - 12.2
-     - 13.1
-     - 12.2
-     - 20.0
-     - 23.8
+     - 3.4
+     - 3.6
+     - 3.7
+     - 5.8
+     - 6.1
    * - 1 us ramp
-     - 19.9
-     - 23.9
-     - 17.5
-     - 27.9
-     - 31.6
+     - 11.8
+     - 16.7
+     - 8.9
+     - 13.4
+     - 13.3
    * - 50 us ramp
-     - 4.4
-     - 10.7
      - 0
-     - 15.1
-     - 15.7
+     - 3.3
+     - 0
+     - 0
+     - 0
    * - 1 ms ramp
      - 0
      - 0
@@ -235,20 +241,42 @@ filter.
 .. figure:: startup.png
 
    Start-up from a 1 us supply ramp at code 4 (tt, extracted core, ``make plots``). ``vout``
-   climbs in steps while the bias and the reference come up, and holds
-   within 5 mV of its final level from 20.9 us, while the internal ``start`` signal still keeps
-   the line filters bypassed until 25.8 us.
+   climbs in steps while the bias and the reference come up, and holds within 5 mV of its
+   final level from 11.8 us, while the internal ``start`` signal still keeps the line filters
+   bypassed until 25.8 us.
 
 Step response
 -------------
 
-A 100 mV input step at code 4 rises with about 1% of overshoot and then has a slow tail, which
-an ADC that samples a step must allow for. The tail comes from the bias lines, which follow the
-signal through the overlap of Mp1 and Mn3 above their filters' corner (16 to 31 kHz over the
-corners, model bench) and return slowly. At tt (``make plots``, extracted core) the output is
-within 1% of its final level 6.85 us after the step and within 0.1% after 18.82 us, where a
-second-order Butterworth section at the same 0.913 MHz takes 1.8 us to 0.1% (by calculation).
-The same coupling shows as a droop of 0.26 dB in the passband between 10 kHz and 100 kHz.
+A 100 mV input step at code 4 rises with 4.5% of overshoot at tt, as a Butterworth section does,
+and settles without a slow tail. The settle bench takes the time from the step's edge until the
+output stays within 0.1% of its final level, with the solver tightened to reltol = 1e-6 for
+the 160 uV band.
+
+.. list-table:: 100 mV step at code 4, from the edge (us)
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ss_hot_bcs
+   * - 1%
+     - 1.21
+     - 1.47
+     - 1.00
+     - 1.46
+     - 1.01
+   * - 0.1%
+     - 1.85
+     - 2.23
+     - 1.54
+     - 2.25
+     - 1.55
+
+The passband is flat to the same degree. From 10 kHz to 100 kHz the gain moves by 0.003 dB or
+less over the corners.
 
 .. figure:: step.png
 
@@ -266,7 +294,11 @@ names each row of the sign-off, and the README gives their limits.
 .. include:: results.rst
 
 The rows mean the following. The cutoff is the -3 dB point against the gain at 10 kHz, and q is
-the pole Q from a second-order fit of the response between fc/20 and 1.2 fc. The noise is
+the loop's pole Q from a second-order fit of its response at ``vf`` between fc/20 and 1.2 fc,
+ahead of the output section's real poles. The stopband rows are the attenuation against the
+gain at 10 kHz at 10 MHz and 30 MHz and the least attenuation from 20 MHz to 100 MHz.
+settle_0p1 is the time from a 100 mV step's edge until the output stays within 0.1% of its
+final level, and shelf is the gain at 10 kHz less the gain at 100 kHz. The noise is
 integrated from 10 Hz to 10 MHz. THD is for a 200 mVpp input at 100 kHz. The function row is
 the rejection of a 4 MHz tone against a 100 kHz tone from power-up, the stability row the
 overshoot of a 20 mV step at code 7, and the startup row the time from the end of the supply
@@ -277,9 +309,13 @@ samples at tt. The restart, ramp_1ms and ramp_10ms rows are the power-up cases a
 saturation row is the least margin above vdss of the bias and reference cascodes and of the
 bias core's MP2.
 
-Of the 154 uV of output noise at tt, the gain stage gives 118 uV, R2 70 uV, the reference
-56 uV, R1 32 uV, the follower 25 uV, the bias 13 uV and the 1 kohm source 6 uV (noise bench,
-same run). PSRR is the stretch goal of the specification, 28.1 to 29.7 dB against 40 dB.
+Of the 147 uV of output noise at tt, the gain stage gives 95 uV, R2 69 uV, the reference
+68 uV, the follower 35 uV, R1 32 uV, the output section's resistors 28 uV, the bias 14 uV and
+the 1 kohm source 6 uV (noise bench, same run). Most of the reference's share is the channel
+noise of the Mn3 copies that make the Mp1 line, which reaches every Mp1 unfiltered. PSRR is the
+stretch goal of the specification, 33.6 to 36.3 dB against 40 dB. The psrr_split bench, which
+gives each block its own supply, reads the gain stage's share alone as 35.2 dB below the
+ripple at tt (``signoff sim``, same circuits).
 
 .. figure:: noise.png
 
@@ -289,20 +325,15 @@ same run). PSRR is the stretch goal of the specification, 28.1 to 29.7 dB agains
 Stopband
 --------
 
-Above its notch the response rises again, and from 30 MHz to 100 MHz the attenuation stays
-between about 25 and 29 dB.
-The feedback capacitor C1 hands the input current straight to ``vout``, where only the
-follower's output resistance, 0.52 to 0.65 kohm over the corners (model bench), holds it. The
-sign-off's rows at code 4 read 35.6 to 42.5 dB at 10 MHz, which meets the project's 34 dB, and
-27.3 to 28.7 dB at 30 MHz, which misses the project's 53 dB at every corner and stands on the
-open list. If your ADC samples fast enough to fold tones from above 20 MHz into its band, add
-attenuation ahead of gursk or between gursk and the ADC.
-
-The model carries the response to 100 MHz at every code and corner (doc/model_records.rst).
-At code 4 it gives the least attenuation from 20 MHz to 100 MHz as 27.0 to 27.6 dB over the
-corners. The model reads 1.4 to 1.5 dB more than the transistors at 30 MHz, 0.7 to 1.5 dB
-more at 100 MHz and 1.6 to 2.1 dB more on the floor (model bench, same corners), so take the
-transistors' floor, 25.2 to 25.7 dB, from the transistor responses of the model bench.
+Above a few MHz the feedback capacitor C1 hands the input current to the follower's output,
+where only the follower's 0.52 to 0.65 kohm output resistance (model bench) holds it, about
+28 dB below the input. The output section's two poles take that feed-through, and what the
+resistors pass by their own capacitance, down before the pin. From 20 MHz to 100 MHz the
+attenuation at code 4 stays at 50.4 dB or more over the corners, against the 47.5 dB that a
+second-order section cut off at the 1.3 MHz edge gives at 20 MHz. The sign-off's rows read
+48.5 to 52.9 dB at 10 MHz and 53.7 to 57.8 dB at 30 MHz. At codes 0 and 7 the least
+attenuation from 20 MHz to 100 MHz is 53.9 to 57.9 dB and 49.0 to 52.4 dB (codes bench, same
+run), and at the ten crossings of doc/crossings.rst it is 50.1 dB or more at code 4.
 
 .. list-table:: Attenuation at code 4 against the 10 kHz gain (dB)
    :header-rows: 1
@@ -314,52 +345,55 @@ transistors' floor, 25.2 to 25.7 dB, from the transistor responses of the model 
      - 20 to 100 MHz, transistors
      - 20 to 100 MHz, model
    * - tt
-     - 38.0
-     - 28.2
-     - 26.6
-     - 25.4
-     - 27.5
+     - 49.4
+     - 55.8
+     - 68.5
+     - 52.2
+     - 52.5
    * - ss_cold
-     - 35.6
-     - 27.3
-     - 26.6
-     - 25.2
-     - 27.2
+     - 48.5
+     - 57.4
+     - 70.4
+     - 53.6
+     - 53.9
    * - ff_hot
-     - 42.5
-     - 28.7
-     - 26.7
-     - 25.5
-     - 27.6
+     - 52.9
+     - 53.9
+     - 66.5
+     - 50.7
+     - 51.1
    * - ss_hot
-     - 36.1
-     - 27.3
-     - 27.0
-     - 25.4
-     - 27.0
+     - 49.2
+     - 57.8
+     - 71.2
+     - 54.1
+     - 54.4
    * - ss_hot_bcs
-     - 41.1
-     - 28.4
-     - 27.0
-     - 25.7
-     - 27.4
+     - 51.4
+     - 53.7
+     - 66.9
+     - 50.4
+     - 50.8
+
+The model column comes from the model bench of the same run, which reads 0.4 to 0.5 dB more
+than the transistors on the floor and 0.8 to 1.2 dB more at 100 MHz.
 
 Distortion against level
 ------------------------
 
-The specification holds THD at 200 mVpp, where the sign-off reads -54.9 to -58.2 dBc. The model
+The specification holds THD at 200 mVpp, where the sign-off reads -55.5 to -59.0 dBc. The model
 carries the level up to 400 mVpp at 100 kHz, code 4, at the five corners (``make records``,
 doc/model_records.rst). Up to 250 mVpp every corner stays under -53 dBc. At ss_hot_bcs, the
 corner with the least headroom, the gain stage's transfer bends over from about 150 mV above its
-input level (the model bench's sweep of the block), and THD reaches -47 dBc at 300 mVpp and -35
+input level (the model bench's sweep of the block), and THD reaches -46 dBc at 300 mVpp and -34
 dBc at 400 mVpp.
 
 .. figure:: thd_level.png
 
    THD against input level at 100 kHz, code 4, from the Verilog-A model at the five corners.
 
-At 200 mVpp the model reads 0.6 to 2.5 dB less distortion than the transistors: -56.0, -58.1,
--55.6, -59.1 and -59.3 dBc against -54.9, -55.6, -55.0, -57.7 and -58.2 dBc at tt, ss_cold,
+At 200 mVpp the model reads 0.3 to 3.2 dB less distortion than the transistors: -56.7, -61.5,
+-55.8, -60.6 and -60.2 dBc against -56.1, -58.3, -55.5, -59.0 and -57.5 dBc at tt, ss_cold,
 ff_hot, ss_hot and ss_hot_bcs. Most of the second harmonic comes from the floating resistors,
 whose unit current moves with their common level and mixes with the signal across them, and
 the model holds that mixing from a block fit at 100 kHz.
@@ -375,17 +409,19 @@ for each corner (build/signoff/gursk.sim.model/spec/model/CORNER/gursk_model.spi
 
 The model holds the two floating resistors as pairs of weak-inversion sides with one current a
 code, their terminal, mid and gate capacitances, the unit current's dependence on the
-resistor's common level, and the bias lines that follow the terminals above their corner. It
-holds the gain stage's transfer under a soft top with its inner pole and output resistance, the
-follower's transfer, output conductance and gate capacitance, the top level's capacitors and
-node loads, and ``vref`` as a level behind its output resistance. It gives no noise, draws no
+resistor's common level, and the common-level conductance that the bias lines add above a
+fitted corner (3.3 to 3.6 MHz over the corners, above the band). It holds the gain stage's
+transfer under a soft top with its inner pole and output resistance, the follower's transfer,
+output conductance and gate capacitance, the top level's capacitors and node loads, the output
+section's two resistors, and ``vref`` as a level behind its output resistance. It gives no noise, draws no
 supply current, and does not model start-up or the supply.
 
 Every parameter comes from block simulations at the corner of the run: the resistor at the
 eight codes with the real bias, reference and select cells, the gain stage loaded by the
-follower, and each MIM capacitor of the top level. The model bench then simulates the model
-and the whole filter with the core extracted and compares them at code 4 (``make records``
-runs of the model bench, the same circuits as the tables).
+follower, and each MIM capacitor and rppd resistor of the top level. The model bench then
+simulates the model and the whole filter with the core extracted and compares them at code 4,
+at the pin (model bench of the same sign-off run). Its Q is a second-order fit of the pin's
+response, which reads the output section's phase lag as Q, so it is higher than the loop's.
 
 .. list-table:: Model against the transistors at code 4
    :header-rows: 1
@@ -395,46 +431,46 @@ runs of the model bench, the same circuits as the tables).
      - Cutoff, transistors (MHz)
      - Cutoff error (%)
      - Gain error (dB)
-     - Q, model
-     - Q, transistors
+     - Q at the pin, model
+     - Q at the pin, transistors
    * - tt
-     - 0.917
-     - 0.913
+     - 0.893
+     - 0.897
      - 0.43
      - 0.0003
-     - 0.702
-     - 0.694
+     - 0.769
+     - 0.767
    * - ss_cold
+     - 0.744
+     - 0.747
+     - 0.33
+     - 0.0024
+     - 0.765
      - 0.762
-     - 0.758
-     - 0.56
-     - 0.0025
-     - 0.696
-     - 0.688
    * - ff_hot
-     - 1.124
-     - 1.121
-     - 0.31
-     - 0.0002
-     - 0.716
-     - 0.707
+     - 1.089
+     - 1.095
+     - 0.54
+     - 0.0000
+     - 0.779
+     - 0.776
    * - ss_hot
-     - 0.770
-     - 0.768
-     - 0.32
-     - 0.0005
-     - 0.718
-     - 0.711
+     - 0.748
+     - 0.751
+     - 0.43
+     - 0.0000
+     - 0.781
+     - 0.779
    * - ss_hot_bcs
-     - 1.109
-     - 1.107
-     - 0.19
-     - 0.0008
-     - 0.717
-     - 0.709
+     - 1.069
+     - 1.075
+     - 0.54
+     - 0.0001
+     - 0.781
+     - 0.778
 
 The specification holds the model's cutoff within 3% of the transistors' at each corner. The
-model's Q reads 1.0% to 1.3% high, and its attenuation 0.7 to 2.1 dB high from 20 to 100 MHz.
+model's Q reads 0.3% to 0.4% high, and its attenuation 0.4 to 1.2 dB high from 20 to 100 MHz.
 
 Layout
 ------
@@ -443,8 +479,8 @@ The core, both floating resistors and the gain stage, is drawn in Magic from the
 generators by the scripts in layout/, and ``make layout`` builds its GDS. Each drawn cell passes
 the kit's DRC and matches its schematic (the configurations signoff/gursk_fres.toml and
 signoff/gursk_gain.toml), and every filter bench of the sign-off simulates both cells as
-extracted, with capacitance only. The bias, reference, select logic, follower and the MIM
-capacitors are not drawn, and stay schematics with estimated wire loads.
+extracted, with capacitance only. The bias, reference, select logic, follower, the MIM
+capacitors and the output section are not drawn, and stay schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -482,8 +518,8 @@ Mismatch
 --------
 
 ``make mismatch`` ran 200 fixed-seed mismatch samples of the ac bench at tt, code 4, on the
-circuits of commit cc78d57 with the core extracted (doc/mismatch.rst holds the full table).
-Every sample met the specification's limits.
+circuits of commit 076151c with the core extracted and the operating-point fallback's 10 ns step
+(doc/mismatch.rst holds the full table). Every sample met the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -494,35 +530,37 @@ Every sample met the specification's limits.
      - Worst sample
      - Margin to the limit
    * - Passband gain
-     - 3.972 dB
+     - 3.999 dB
      - 0.022 dB
-     - 3.924 dB
-     - 0.42 dB
+     - 3.942 dB
+     - 0.44 dB
    * - Cutoff
-     - 0.915 MHz
-     - 0.022 MHz (2.4%)
-     - 0.849 MHz
-     - 0.15 MHz
-   * - Pole Q
-     - 0.694
-     - 0.0021
-     - 0.690
-     - 0.018
+     - 0.899 MHz
+     - 0.020 MHz (2.3%)
+     - 0.836 MHz
+     - 0.14 MHz
+   * - Loop pole Q
+     - 0.710
+     - 0.0019
+     - 0.716
+     - 0.027
 
-Mismatch spreads the cutoff by 2.4% (one sigma) on top of the corners. A review deck of one
-resistor read the same sigma, 2.4%, for the unit current copied from the bias line.
+Mismatch spreads the cutoff by 2.3% (one sigma) on top of the corners. A review deck of one
+resistor read a sigma of 2.4% for the unit current copied from the bias line.
 
 Crossings
 ---------
 
 ``make crossings`` ran the short benches and every block bench at ten crossings of process,
 supply, temperature and passives that the five corners do not reach (doc/crossings.rst, on the
-circuits and benches of commit cc78d57). The filter benches there simulate the extracted core,
-and the block benches, which probe devices by name, the schematic. Every row is met except the
-30 MHz stopband, which is missed at every corner as well. At fs, 3.0 V, -40 C the resistors'
-mid node clears Mn3's saturation by 0.128 V at the 100 mV signal peak (fres block bench,
-schematic), less than the 0.15 V that the design keeps elsewhere, and THD there is -56.6 dBc.
-The cutoff spans 0.76 to 1.11 MHz over the crossings.
+circuits of commit 076151c, with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its
+step limit was cut to 0.5 us). The filter benches there simulate the extracted core, and the
+block benches, which probe devices by name, the schematic. Every row is met. The cutoff spans
+0.75 to 1.09 MHz, the stopband from 20 MHz to 100 MHz stays at 50.1 dB or more and THD at
+-54.0 dBc or less. At fs, 3.0 V, -40 C the resistors' mid node clears Mn3's saturation by
+0.128 V at the 100 mV signal peak (fres block bench, schematic), less than the 0.15 V that the
+design keeps elsewhere. THD at that crossing is -59.7 dBc, and the margin stays on the open
+list.
 
 Limits of use
 -------------
@@ -538,29 +576,33 @@ unless the text says so.
 Input level
    Centre ``vin`` on ``vref``. The gain stage's input runs at the level of ``vin``, so an
    offset above ``vref`` takes headroom from the top of the swing one for one, at ss_hot_bcs
-   first. Keep the signal at 300 mVpp or less for -40 dBc at every corner. The specification's
-   200 mVpp gives -54.9 to -58.2 dBc.
+   first. Keep the signal at 250 mVpp or less for -53 dBc at every corner (model). The
+   specification's 200 mVpp gives -55.5 to -59.0 dBc.
 
 Source
    The filter is characterised with a 1 kohm source. The source resistance adds to R1
    (14.7 kohm at code 4, tt), so a larger one lowers the cutoff and moves the Q.
 
 Load and sampling
-   Loads up to 2 pF are characterised, and the output resistance is 0.52 to 0.65 kohm. The
-   kick-back of an ADC's sampling capacitor into ``vout`` was not simulated.
+   The response is characterised with a 2 pF load, which is part of the output section's
+   last pole. ``vout`` has 8.2 to 9.6 kohm of output impedance at 1 MHz over the corners (pin
+   bench, ``signoff sim``), almost all of it the section's two resistors. A sampling capacitor
+   of 2 pF that meets the pin 0.5 V away from it pulls the pin by 313 to 332 mV, and the pin is
+   back within 122 uV (a 4096th of the step) 0.78 to 1.11 us later. An ADC whose sampler holds
+   its last sample draws only the change between samples. One that empties its sampling
+   capacitor every sample draws an average current that the output resistance turns into a
+   gain error of about R x C x fs, 1.8% at 1 MS/s with 2 pF. Such an ADC needs a buffer after
+   gursk, or a track time of at least 1.1 us.
 
 Stopband floor
-   Above 20 MHz the attenuation stays near 25 dB (Stopband). Tones there are not rejected as
-   a second-order section would reject them.
-
-Settling
-   After a step the output reaches 1% in 6.9 us and 0.1% in 18.8 us at tt, far slower than
-   its cutoff suggests (Step response).
+   From 20 MHz to 100 MHz the attenuation stays at 50.4 dB or more at code 4 and 49.0 dB or
+   more at code 7 (Stopband). Tones there are rejected about as a second-order section cut off
+   at the band's 1.3 MHz edge would reject them.
 
 Select pins
-   The pins are static. A change glitches the output by up to 72 mV for under 1 us (Select
-   pins).
+   The pins are static. A change from code 0 to code 7 glitches the output by 44 mV at tt,
+   back within 5 mV after 0.58 us (Select pins).
 
 Supply
-   3.0 V to 3.6 V. PSRR at 100 kHz is 28.1 to 29.7 dB, so ripple on ``vdd`` reaches ``vout``
-   about 30 dB down.
+   3.0 V to 3.6 V. PSRR at 100 kHz is 33.6 to 36.3 dB, and ripple on ``vdd`` reaches ``vout``
+   29.5 to 32.2 dB down.

@@ -306,15 +306,15 @@ Output section that cost the codes their span
    17 MHz, so it took 0.57 dB off code 7 at its cutoff and 0.13 dB off code 0. C1 had also
    been cut to 16% below C2 to hold the fitted Q (see below), which raised the share of the
    resistors' code-dependent capacitance in the loop. Three other sections were tried at tt
-   on the codes bench with the core extracted:
+   on the codes bench with the core extracted, at cutoffs of 0.83 to 0.90 MHz:
 
-   ============================= ================= ================ ==========
-   Section                       30 MHz, code 4    Least, 20-100 MHz Code span
-   ============================= ================= ================ ==========
-   1k into 12 pF, 4k into 2 pF   51.6 dB           48.5 dB          2.158
-   1k into 20 pF, 10k, no cap    57.4 dB           53.8 dB          2.132
-   1k into 16 pF, 7k into 1 pF   55.8 dB           52.2 dB          2.120
-   ============================= ================= ================ ==========
+   ============================= ================ ================== ==========
+   Section                       30 MHz, code 4   Least, 20-100 MHz  Code span
+   ============================= ================ ================== ==========
+   1k into 12 pF, 4k into 2 pF   51.6 dB          48.5 dB            2.158
+   1k into 20 pF, 10k, no cap    57.4 dB          53.8 dB            2.132
+   1k into 16 pF, 7k into 1 pF   55.8 dB          52.2 dB            2.120
+   ============================= ================ ================== ==========
 
    The second puts the pin's last pole on the load alone, so the response would follow
    whatever capacitance the ADC presents. The third, with C1 equal to C2, is the design. It
@@ -563,6 +563,23 @@ Ramp bench stopped at the crossings
    the nodes between them floated. The bench's sources now scale with their supplies and reach
    vref as the ramps end. With the 10 Pohm node shunt of the next notes, hand runs at those
    three crossings and at fs, 3.0 V, -40 C ran to the end.
+
+Ramp bench stopped at the release after the line changes
+   Once the Mp1 and follower lines lost their filters, the 1 ms ramp bench stopped with
+   "timestep too small" at tt, 3.45 V, 0 C (make crossings), 0.6 us before the release of
+   start at 2.38 V of supply, with the step control failing on the select pin's node. With a
+   0.5 us step limit in place of 1 us the same crossing ran to its end and settled before the
+   ramp ended (scratch copy of the deck).
+
+Mismatch sample without an operating point
+   After the line changes, sample 91 of the 200-sample mismatch run at tt found no operating
+   point. Gmin and source stepping failed, and the 300 us transient fallback stopped with
+   "timestep too small" at its 100 ns step, with every node at NaN. A power-up transient of the
+   same sample from zero supply settled normally (vref 1.088 V, start low), so the circuit
+   starts and only the solver's path failed. With the fallback's step at 10 ns the sample's
+   operating point converged and its figures are those of its neighbours (cutoff 0.886 MHz).
+   The step went into every bench's options. A fallback with a 10 us supply ramp instead
+   converged to a wrong state, a cutoff of 8.8 MHz, with no error.
 
 Two ramp copies in one deck stopped in CI
    The ramp bench with its 1 ms and 10 ms copies in one deck stopped with "timestep too small"

@@ -8,7 +8,10 @@ fresh review of the changed resistor, reference, select and gain-stage netlists,
 decks and bench stand-ins for the bias and the follower, added cases M to T. Runs of the whole
 filter from a held-off core and from slow ramps added cases U to X, and a fresh review of the
 changed bias and resistor netlists, with stand-ins for the reference and the gain stage, added
-cases Y to AC. The table keeps
+cases Y to AC. Sign-off runs and scratch decks of the whole filter, on its stopband, step and
+supply rejection as the input filter of an ADC, added cases AD to AG, and a fresh review of the
+changed top level, reference and follower, with its own decks of the whole filter, added cases
+AH to AL. The table keeps
 each finding with its failing case, its severity, the fix that went into the design (or the
 reason for none) and the run that covers it. Present results are from the ``signoff run`` on the
 schematic at five corners that fills the results table of the README (commit e8d16a5), unless
@@ -347,3 +350,81 @@ the entry names a block bench or a hand run.
      - Cutoff and Q rows under mismatch, and a 200-sample run of the ac bench.
      - cutoff_mismatch and q_mismatch rows (30 samples at tt); make mismatch (200 samples)
      - 200 samples: cutoff 0.881 to 1.025 MHz, sigma 2.4%; Q 0.700 to 0.711 (make mismatch); 30-sample rows met
+   * - AD
+     - The follower alone holds the stopband: C1 hands the input current to the follower's
+       source above a few MHz, and the sign-off read 27.3 to 28.8 dB at 30 MHz and about 25 dB
+       at its least from 20 to 100 MHz. An ideal follower read 55.7 dB at 30 MHz at tt.
+     - Lets tones from above 20 MHz fold into the ADC's band
+     - A passive two-pole section outside the loop, rppd 1 kohm into 16 pF and 7 kohm into
+       1 pF before the pin. A second follower for the pin gained only 6 dB in a review deck.
+     - stopband_floor, stopband_10mhz and stopband_30mhz rows; codes bench at codes 0 and 7
+     - Least attenuation from 20 to 100 MHz 50.4 to 54.1 dB, 53.7 to 57.8 dB at 30 MHz, 48.5 to 52.9 dB at 10 MHz; codes 0 and 7 at least 53.9 and 49.0 dB from 20 to 100 MHz (CI run of 076151c); met
+   * - AE
+     - A 100 mV step at code 4 settled to 0.1% in 18.8 us at tt, and the passband sagged 0.23
+       to 0.26 dB from 10 kHz to 100 kHz. Signal coupled onto the filtered Mp1 line (vbpr) and
+       the follower's source line left pole-zero doublets below the band.
+     - Slow step for an ADC, cutoff read differently by two benches
+     - vbpr is the diode node of branch C, which follows vbn through the band, and the
+       follower's current source sits on its diode. Branch C went from 8 to 32 units to hold
+       its own noise, for 14.4 uA. Every bench takes the cutoff against the gain at 10 kHz.
+     - settle_0p1 and shelf rows; noise row
+     - 0.1% in 1.54 to 2.25 us, sag -0.003 to 0.003 dB, noise 146.6 uV at tt (CI run of 076151c); met
+   * - AF
+     - PSRR at 100 kHz was 28.1 to 29.7 dB against the stretch goal of 40 dB.
+     - Stretch goal missed
+     - The line changes of AE and the output section raised it. The psrr_split bench gives
+       each block's share; the gain stage's l = 1 um devices now let through the largest one,
+       -35.2 dB at tt. A longer cell 1 input cost gain and its flatness over temperature and
+       was not taken.
+     - psrr row (stretch, gates nothing); psrr_split bench
+     - 33.6 to 36.3 dB (CI run of 076151c); open (psrr_stretch)
+   * - AG
+     - make check took 958 s on 8 cores, led by the function bench at ss_cold (632 s, 2 ns
+       steps over 80 us).
+     - CI time
+     - The function bench steps at 5 ns and ends at 70 us, 0.14 dB from the 2 ns figure at tt.
+     - .ci/run prints make check's time
+     - make check 867 s on 8 cores, with other simulations sharing the machine (CI run of 076151c)
+   * - AH
+     - In a fresh review of the changed top level, reference and follower, the first output
+       section (1.5 kohm into 12 pF, 2.5 kohm into 8 pF) left the code span at 1.98 at ff_hot
+       and 1.99 at ss_hot_bcs, because its main pole sat at 3.3 MHz and took 0.57 dB off code
+       7 at its cutoff against 0.13 dB off code 0.
+     - Breaks the span row
+     - The section now has a high second resistor and a small last capacitor, which keeps
+       its two poles near 5.6 and 13 MHz, and C1 equals C2 again (see AI).
+     - codes_span row
+     - Span 2.096 to 2.143 (CI run of 076151c); met
+   * - AI
+     - In the same review, the pin's magnitude with C1 cut to 16% below C2 drooped like a
+       second-order Q of about 0.61 (0.24 dB at 300 kHz, tt), although a fit of the pin's
+       complex response read 0.707, because the fit takes the section's phase lag for Q.
+     - Passband not maximally flat
+     - C1 equals C2 within 1%, and the q rows fit the loop's response at the follower's
+       output, ahead of the section's real poles.
+     - q, q_codes and q_mismatch rows
+     - Loop Q 0.707 to 0.723, 0.707 to 0.713 under mismatch; the pin is 0.39 dB down at 500 kHz, as a Butterworth at the same cutoff (make plots, tt)
+   * - AJ
+     - In the same review, a model that ended at the follower read the cutoff about 5% above
+       the pin's at every corner.
+     - Breaks the model row
+     - The model carries the output section, with each rppd and MIM capacitor simulated at
+       the corner by the model bench.
+     - model_cutoff row
+     - Model cutoff within 0.33% to 0.54% (CI run of 076151c); met
+   * - AK
+     - In the same review, the output section's pole figures in the top level's comments
+       (7 and 20 MHz) were wrong: they were 3.3 and 17 MHz with the 2 pF load.
+     - Comment wrong
+     - Comments give the present section's poles, 5.6 and 13 MHz by hand with the load.
+     - Top-level netlist
+     - Corrected
+   * - AL
+     - In the same review, the pin's output resistance rose from 0.6 kohm to several kohm. An
+       ADC that empties its 2 pF sampling capacitor every sample would lose about R x 2 pF x
+       fs of gain. No failing case, because the specification gives no sample rate.
+     - Limits the ADC's sample rate or its sampling scheme
+     - The pin bench prints the output impedance and the settling of a 2 pF kick-back, and
+       the datasheet states the limit.
+     - pin bench
+     - 8.2 to 9.6 kohm at 1 MHz; a 0.5 V kick of 2 pF dips the pin 313 to 332 mV and settles to 122 uV in 0.78 to 1.11 us (pin bench, signoff sim at the five corners)

@@ -130,8 +130,8 @@ def fit(root, env):
         held.append(model_fit.at_low(frequency, current_b).real)
     level_slope = model_fit.fit_level_slope(held[0], held[1], 0.1)
     time, (current_b,) = model_fit.read_dc(os.path.join(folder, "fres_cross.txt"), 1)
-    line_slope, cross_total = model_fit.fit_cross(time, current_b, floating, 0.1, 0.005, 100e3,
-                                                  level_slope, line["fd"])
+    line_slope, common_slope, cross_total = model_fit.fit_cross(time, current_b, floating, 0.1, 0.005,
+                                                                100e3, level_slope, line["fd"])
 
     # Fit the gain stage and follower
     log = run_deck(folder, "amp", "* gursk model fit, gain stage and follower", includes, deck_text(root, "amp"))
@@ -157,7 +157,7 @@ def fit(root, env):
         "vref0": levels["vref_v"], "rref": levels["rref_kohm"] * 1e3,
         "nvt": nvt, "gt": line["g0"],
         "gd": line["gd"], "fd": line["fd"], "k2": second,
-        "kcm": level_slope, "kline": line_slope,
+        "kcm": common_slope, "kline": line_slope,
         "ct0": resistor["ct0"], "ct1": resistor["ct1"], "cs0": resistor["cs0"], "cs1": resistor["cs1"],
         "cm0": resistor["cm0"], "cm1": resistor["cm1"],
         "vin0": amp_levels["vref_v"],

@@ -16,6 +16,8 @@ POLYNOMIAL_ORDER = 5
 POLYNOMIAL_SPAN_V = 0.25
 TANH_SPAN = 0.9
 LOW_HZ = 10e3
+# Least ratio of the record frequency to the line corner at which the line is fitted
+LINE_VISIBLE = 0.3
 
 
 class FitError(Exception):
@@ -207,22 +209,29 @@ def fit_level_slope(low, high, step):
 
 
 def fit_cross(time, current_b, conductance, level, across, frequency, level_slope, corner_hz, periods=10):
-    """Conductance change a volt of the bias line's level, from the mixing of a common level
-    A sin(wt) with a voltage 2d cos(wt) across the resistor.
+    """Conductance change a volt of the bias line's level and of the common level, from the
+    mixing of a common level A sin(wt) with a voltage 2d cos(wt) across the resistor.
 
     A conductance G (1 + k v) carries G k A d at sin(2wt). The part that the common level
     itself gives (level_slope) is taken off, and the rest is referred to the line, which
-    follows the common level through a high pass at corner_hz.
+    follows the common level through a high pass at corner_hz. Where that corner lies far above
+    the record's frequency the line barely moves, and its slope would come out as the rest
+    divided by a tiny in-phase part, with a quadrature part many times larger. The whole
+    mixing is then given to the common level and the line gets none.
+
+    Returns (line slope, common-level slope, whole slope at the record's frequency).
     """
     period = 1 / frequency
     if time[-1] - time[0] < periods * period * (1 - 1e-3):
         raise FitError(f"record spans {time[-1] - time[0]:.4g} s, needs {periods} periods")
     grid = np.linspace(time[-1] - periods * period, time[-1], 64 * periods, endpoint=False)
     mixed = 2 * np.mean(np.interp(grid, time, current_b) * np.sin(4 * math.pi * frequency * grid))
-    total = mixed / (conductance * level * across)
+    total = float(mixed / (conductance * level * across))
     x = frequency / corner_hz
+    if x < LINE_VISIBLE:
+        return 0.0, total, total
     follow = x / math.hypot(1, x) * math.cos(math.pi / 2 - math.atan(x))
-    return float((total - level_slope) / follow), float(total)
+    return float((total - level_slope) / follow), float(level_slope), total
 
 
 def fit_tanh(voltage, current):

@@ -87,7 +87,7 @@ def plot_response(run, out):
         axes.semilogx(frequency, gain, label=f"code {code}")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain, source to vout (dB)")
-    axes.set_ylim(-50, 10)
+    axes.set_ylim(-80, 10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     axes.set_title(f"gursk response, {CORNER}", fontsize=9)

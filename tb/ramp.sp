@@ -26,7 +26,9 @@ let ratiom = v(vrefm)/v(vddm)
 alter esigm gain = ratiom
 
 * Settle is the last time vout is 5 mV off its final level
-tran 0.2u 1.16m 0 1u
+* A 0.5 us step limit carries the run through the release of start, where a 1 us limit stopped
+* with "timestep too small" at tt, 3.45 V, 0 C.
+tran 0.2u 1.16m 0 0.5u
 meas tran finalm avg v(voutm) from=1.15m to=1.16m
 let errm = abs(v(voutm) - finalm)
 meas tran lastm when errm=5m cross=last

@@ -99,10 +99,17 @@ def test_cross_fit_recovers_the_conductance_slope(slope):
     level = 0.1 * np.sin(omega * time)
     across = 2 * 0.005 * np.cos(omega * time)
     current = 61.6e-6 * (1 + slope * level) * across + 0.6e-6 * level - 1.7e-7 * level**2
-    line, total = model_fit.fit_cross(time, current, 61.6e-6, 0.1, 0.005, 100e3, 0.04, 30e3)
+    line, common, total = model_fit.fit_cross(time, current, 61.6e-6, 0.1, 0.005, 100e3, 0.04, 30e3)
     assert total == pytest.approx(slope, rel=0.01)
+    assert common == 0.04
     x = 100e3 / 30e3
     assert line == pytest.approx((slope - 0.04) / (x * x / (1 + x * x)), rel=0.01)
+
+    print("model_fit: the same mixing with the line's corner far above the record")
+    line, common, total = model_fit.fit_cross(time, current, 61.6e-6, 0.1, 0.005, 100e3, 0.04, 3.6e6)
+    assert line == 0.0
+    assert common == pytest.approx(slope, rel=0.01)
+    assert total == pytest.approx(slope, rel=0.01)
 
 
 def test_tanh_fit_recovers_peak_and_slope():

@@ -32,7 +32,7 @@ and carries the long records that are too slow for the transistors.
 | Pin | Direction | Description |
 |---|---|---|
 | vin | input | Signal input, centred on vref. Drive it from a source of 1 kohm or less. |
-| vout | output | Filter output, about 2.06 V DC at tt and up to 2.38 V at 3.0 V and 125 C. Loads up to 2 pF are characterised. |
+| vout | output | Filter output behind the output section, about 2.06 V DC at tt and up to 2.37 V at 3.0 V and 125 C. Its output impedance is 8.2 to 9.6 kohm at 1 MHz. The response is characterised with a 2 pF load. |
 | vref | output | Signal level, about 1.09 V at tt. It is a diode node of high impedance (tens of kohm), so buffer it before it drives anything. |
 | sel0, sel1, sel2 | input | Cutoff code, static 0/vdd CMOS levels, sel2 the most significant bit. |
 | vdd, vss | supply | 3.0 V to 3.6 V, -40 C to 125 C. |
@@ -40,75 +40,82 @@ and carries the long records that are too slow for the transistors.
 ## Results
 
 All figures below come from the `signoff run` of the three configurations in signoff/ that
-`.ci/run` made on a clean clone of commit d063471 (gursk SIGNOFF OPEN, 25 of 26 items with
-the 30 MHz stopband open and all three planted faults caught; gursk_fres and gursk_gain SIGNOFF
-PASS; make check 662 s on 8 cores). The corners are tt (tt,
+`.ci/run` made on a clean clone of commit 076151c (gursk SIGNOFF PASS, with all three planted
+faults caught; gursk_fres and gursk_gain SIGNOFF PASS; make check 867 s on 8 cores, with other
+simulations sharing the machine). The corners are tt (tt,
 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast
 passives), ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast
 passives).
 
 Every row marked "extracted core" comes from benches that simulate both floating resistors and
 the gain stage as extracted from their layout (capacitance only, with the parallel fingers of
-each device merged), and the bias, reference, select logic, follower and capacitors as
-schematics with estimated wire loads. The follower row comes from the follower's block bench,
-which holds no drawn cell. doc/results.rst holds the same figures, written by
+each device merged), and the bias, reference, select logic, follower, output section and
+capacitors as schematics with estimated wire loads. The follower row comes from the follower's
+block bench, which holds no drawn cell. doc/results.rst holds the same figures, written by
 scripts/results_table.py from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.914 | 0.758 | 1.121 | 0.768 | 1.108 | met, extracted core |
-| Passband gain, code 4 | 3.5 to 4.5 dB | 3.97 | 3.87 | 4.13 | 4.06 | 4.07 | met, extracted core |
-| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.92 to 4.05 |  |  |  |  | met, extracted core |
-| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
-| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 154 |  |  |  |  | met, extracted core |
-| THD, 200 mVpp at 100 kHz | -40 dBc at most | -54.9 | -55.6 | -55.0 | -57.7 | -58.2 | met, extracted core |
+| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.898 | 0.747 | 1.094 | 0.751 | 1.076 | met, extracted core |
+| Passband gain, code 4 | 3.5 to 4.5 dB | 4.00 | 3.90 | 4.16 | 4.13 | 4.14 | met, extracted core |
+| Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.97 to 4.03 |  |  |  |  | met, extracted core |
+| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0.001 | 0.004 | 0.001 | met, extracted core |
+| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 147 |  |  |  |  | met, extracted core |
+| THD, 200 mVpp at 100 kHz | -40 dBc at most | -56.1 | -58.3 | -55.5 | -59.0 | -57.5 | met, extracted core |
 | Codes monotonic | 1 | 1 | 1 | 1 | 1 | 1 | met, extracted core |
-| Code span, code 7 over code 0 | 2.0 at least | 2.20 | 2.22 | 2.18 | 2.20 | 2.19 | met, extracted core |
-| Supply current, largest code | 400 uA at most, tt | 336 |  |  |  |  | met, extracted core |
-| PSRR at 100 kHz (stretch) | 40 dB at least | 29.3 | 28.6 | 29.7 | 28.2 | 28.1 | missed, gates nothing |
-| 4 MHz rejection from power-up | 15 dB at least | 29.4 | 35.8 | 24.4 | 35.0 | 24.9 | met, extracted core |
-| 4 MHz rejection from power-up, tt | 20 dB at least | 29.4 |  |  |  |  | met, extracted core |
-| Step overshoot, code 7 | 10% at most | 2.1 | 2.0 | 2.6 | 3.0 | 3.0 | met, extracted core |
-| Start-up settling, 1 us and 50 us ramps | 50 us at most | 19.9 | 23.9 | 17.5 | 27.9 | 31.6 | met, extracted core |
-| Model cutoff against transistors | 3% at most | 0.43 | 0.56 | 0.31 | 0.32 | 0.19 | met, model against extracted core |
-| Pole Q at code 4 (project row) | 0.672 to 0.742 | 0.694 | 0.688 | 0.707 | 0.711 | 0.709 | met, extracted core |
-| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 3.74 |  |  |  |  | met, extracted core |
-| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.03 | 0.03 | met, extracted core |
-| Stopband at 10 MHz (project row) | 34 dB at least | 38.0 | 35.6 | 42.5 | 36.1 | 41.1 | met, extracted core |
-| Stopband at 30 MHz (project row) | 53 dB at least | 28.2 | 27.3 | 28.7 | 27.3 | 28.4 | missed, open |
-| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.995 | 0.995 | 0.995 | 0.995 | 0.995 | met, schematic |
-| Restart of a core held off with the supply up (project row) | 50 us at most | 12.2 | 13.1 | 12.2 | 20.0 | 23.8 | met, extracted core |
+| Code span, code 7 over code 0 | 2.0 at least | 2.12 | 2.14 | 2.10 | 2.12 | 2.10 | met, extracted core |
+| Supply current, largest code | 400 uA at most, tt | 350 |  |  |  |  | met, extracted core |
+| PSRR at 100 kHz (stretch) | 40 dB at least | 36.2 | 35.3 | 36.3 | 34.1 | 33.6 | missed, gates nothing |
+| 4 MHz rejection from power-up | 15 dB at least | 32.5 | 39.3 | 27.0 | 38.6 | 27.5 | met, extracted core |
+| 4 MHz rejection from power-up, tt | 20 dB at least | 32.5 |  |  |  |  | met, extracted core |
+| Step overshoot, code 7 | 10% at most | 4.8 | 4.7 | 5.1 | 5.3 | 5.1 | met, extracted core |
+| Start-up settling, 1 us and 50 us ramps | 50 us at most | 11.8 | 16.7 | 8.9 | 13.4 | 13.3 | met, extracted core |
+| Model cutoff against transistors | 3% at most | 0.43 | 0.33 | 0.54 | 0.43 | 0.54 | met, model against extracted core |
+| Pole Q of the loop at code 4 (project row) | 0.672 to 0.742 | 0.710 | 0.707 | 0.718 | 0.723 | 0.719 | met, extracted core |
+| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 1.06 |  |  |  |  | met, extracted core |
+| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.04 | 0.04 | met, extracted core |
+| Stopband at 10 MHz (project row) | 34 dB at least | 49.4 | 48.5 | 52.9 | 49.2 | 51.4 | met, extracted core |
+| Stopband at 30 MHz (project row) | 53 dB at least | 55.8 | 57.4 | 53.9 | 57.8 | 53.7 | met, extracted core |
+| Least stopband, 20 to 100 MHz (project row) | 40 dB at least | 52.2 | 53.6 | 50.7 | 54.1 | 50.4 | met, extracted core |
+| 0.1% settling of a 100 mV step, code 4 (project row) | 3 us at most | 1.85 | 2.23 | 1.54 | 2.25 | 1.55 | met, extracted core |
+| Passband sag, 10 kHz to 100 kHz (project row) | 0.05 dB at most | 0.001 | 0.003 | -0.001 | -0.003 | -0.001 | met, extracted core |
+| Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.996 | 0.995 | 0.996 | 0.995 | 0.995 | met, schematic |
+| Restart of a core held off with the supply up (project row) | 50 us at most | 3.4 | 3.6 | 3.7 | 5.8 | 6.1 | met, extracted core |
 | Settling after a 1 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | Settling after a 10 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | Cascode and MP2 saturation margin (project row) | 0.1 V at least | 0.43 | 0.58 | 0.20 | 0.30 | 0.31 | met, extracted core |
-| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.867 to 0.963 |  |  |  |  | met, extracted core |
-| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.690 to 0.701 |  |  |  |  | met, extracted core |
+| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.860 to 0.938 |  |  |  |  | met, extracted core |
+| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.707 to 0.713 |  |  |  |  | met, extracted core |
 
 A settling time of 0 means that vout was inside 5 mV of its final level before the ramp ended.
-The ten crossings of doc/crossings.rst (make crossings on the same circuits, extracted core)
-meet every row but the 30 MHz stopband, and the 200 samples of doc/mismatch.rst (make mismatch,
-extracted core) meet the gain, cutoff and Q limits. Against the schematic with estimated wire
-loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q by about 1.6%, and
-doc/design_notes.rst explains each figure that moved by more than 3%.
+A negative sag means that the gain at 100 kHz is above the gain at 10 kHz. The pole Q is fitted
+to the loop's response at the follower's output, ahead of the output section's two real poles.
+The ten crossings of doc/crossings.rst (make crossings on the same circuits, extracted core,
+with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its step limit was cut to 0.5 us)
+meet every row, and the 200 samples
+of doc/mismatch.rst (make mismatch, extracted core) meet the gain, cutoff and Q limits. Against
+the schematic with estimated wire loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q
+by about 1.6%, and doc/design_notes.rst explains each figure that moved by more than 3%.
 
 ## Model
 
 model/gursk.va is a behavioural model of the whole filter with the pins of the transistor macro.
 It holds the Sallen-Key built from the two floating resistors, each a pair of weak-inversion
-sides with their terminal, mid and gate capacitances and one current a code, the shared bias
-lines that follow the terminals above their corner (16 to 31 kHz over the corners), the gain
-stage's transfer with its inner pole, output resistance and soft top, the follower's transfer
-with its output conductance and gate capacitance, the top level's capacitors, and vref's level
-and output resistance. It gives no noise, draws no supply current and has no start-up.
+sides with their terminal, mid and gate capacitances and one current a code, the common-level
+conductance that the bias lines add above a fitted corner (3.3 to 3.6 MHz over the corners,
+above the band), the gain stage's transfer with its inner pole, output resistance and soft
+top, the follower's transfer with its output conductance and gate capacitance, the top level's
+capacitors, the output section's two resistors, and vref's level and output resistance. It
+gives no noise, draws no supply current and has no start-up.
 
 The model bench (`model`, scripts/model_bench.py with its decks in tb/model/) fits every
 parameter to block simulations at the corner of the run: the resistor at the eight codes with
 the real bias, reference and select cells, the gain stage with the follower, and each MIM
-capacitor of the top level. It then simulates the model and the whole filter, extracted core,
-and prints the model's cutoff, gain and Q against the transistors'. `make records` runs the
-long records on the model at the five corners and writes doc/model_records.rst and
-doc/thd_level.png, failures too: the response at every code, THD against level up to
-400 mVpp and the stopband to 100 MHz.
+capacitor and rppd resistor of the top level. It then simulates the model and the whole filter,
+extracted core, and prints the model's cutoff, gain and Q against the transistors'. `make
+records` runs the long records on the model at the five corners and writes
+doc/model_records.rst and doc/thd_level.png, failures too: the response at every code, THD
+against level up to 400 mVpp and the stopband to 100 MHz.
 
 ## Planted faults
 
@@ -124,8 +131,9 @@ it is a deliberate test bug, and the sign-off must catch each one.
 gursk has no clocked or synthesised logic, so the specification's logic items (logic bench,
 reset test, OpenROAD flow and logic fault) do not apply.
 
-The noise bench splits the 154 uV at tt by block: gain stage 118 uV, R2 70 uV, reference 56 uV,
-R1 32 uV, follower 25 uV, bias 13 uV and the 1 kohm source 6 uV.
+The noise bench splits the 147 uV at tt by block: gain stage 95 uV, R2 69 uV, reference 68 uV,
+follower 35 uV, R1 32 uV, the output section's resistors 28 uV, bias 14 uV and the 1 kohm
+source 6 uV.
 
 The drawn cells are judged on their own as well, each with one row from a port-level bench of
 the extracted cell (same run):
@@ -175,7 +183,10 @@ flags both.
 `make check` runs the tests, the rule check and the sign-off, as CI does through `.ci/run`, and
 prints the open list. While you work on a block, `make sim BENCH=ac CORNER=ss_cold` runs one
 bench at one corner, and `make blocks CORNER=tt` runs the block benches on the schematic, which
-print the margins of each block. `make plots` redraws the datasheet's curves from transistor runs at
+print the margins of each block. Two benches that no row reads are run the same way:
+`make sim BENCH=pin` prints the output impedance and the settling of a 2 pF sampling kick-back,
+and `make sim BENCH=psrr_split` gives each block its own supply and prints its share of the
+ripple at 100 kHz. `make plots` redraws the datasheet's curves from transistor runs at
 tt, and it and `make records` need matplotlib as well (`python3 -m pip install matplotlib`), and `make layout-png` redraws the layout pictures.
 
 Three longer runs stay outside CI. `make records` runs the model bench at the five corners
@@ -194,7 +205,7 @@ doc/mismatch.rst with the mean, sigma and worst sample of the gain, cutoff and Q
 | layout/ | Magic Tcl scripts that draw gursk_fres and gursk_gain |
 | model/ | The Verilog-A model of the filter |
 | tb/ | One ngspice deck a figure of the specification or a project row (restart, ramp and ramp10 for power-up), a code-change deck, tb/blocks/ with the block benches, tb/model/ with the model bench's block, response and record decks, and tb/plots/ for the datasheet's curves |
-| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the results table of a sign-off run, the crossings and mismatch reports, the model bench with its fits and the model records, the finger merge of the extracted cells, the own rule check and the layout pictures |
+| scripts/ | Spectrum (THD, tone rejection), pole-Q fit and noise split, run after the decks, the supply split by block, the results table of a sign-off run, the crossings and mismatch reports, the model bench with its fits and the model records, the finger merge of the extracted cells, the own rule check and the layout pictures |
 | crossings/ | The crossing corners, a configuration that only `make crossings` uses |
 | signoff/ | The sign-off configuration of the filter, one configuration a drawn cell, the locked limits and the open list |
 | doc/ | Datasheet with its curves (made by `make plots` and `make records`), design review, design notes, and the generated crossings, mismatch and model records reports |
