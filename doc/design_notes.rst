@@ -357,11 +357,22 @@ Supply rejection by block
    PSRR at 100 kHz was 29.3 dB at tt. The psrr_split bench gives each block its own supply and
    drives one at a time. With the changes above PSRR reads 36.2 dB at tt. The gain stage alone
    lets through -35.2 dB of the supply, the largest share that does not cancel against
-   another block. In a scratch deck of the gain stage on the schematic, cell 1's input at
-   l = 2 um (w = 16 um) raised that share to 40.6 dB, from its lower output conductance, but
-   took 0.27 dB off the gain. The input's l = 1 um holds the gain flat over temperature (see
-   Gain moving with temperature), and the trial was not taken. PSRR stays below the
-   specification's stretch goal of 40 dB, on the open list.
+   another block. Its l = 1 um devices pass the supply through their output conductance. Three
+   trials in a scratch deck of the whole filter at tt, with the core on the schematic
+   and its supply driven alone, lengthened them at the same W/L:
+
+   ================================== ================== ===========
+   Trial                              Gain stage's share Filter gain
+   ================================== ================== ===========
+   As drawn                           35.2 dB            4.00 dB
+   Cell 1 input at 16u/2u             40.6 dB            3.73 dB
+   Cell 2 input at 360u/2u            36.2 dB            3.82 dB
+   Both                               42.2 dB            3.55 dB
+   ================================== ================== ===========
+
+   The input's l = 1 um holds the gain flat over temperature (see Gain moving with
+   temperature), and each trial needs the load retrimmed and the stage redrawn, so none was
+   taken. PSRR stays below the specification's stretch goal of 40 dB, on the open list.
 
 Drawn core
 ----------
