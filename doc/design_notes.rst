@@ -537,6 +537,14 @@ Function bench too long for CI
    longest run of the sign-off. It now steps at 5 ns and ends at 70 us, keeping the last 20 us.
    At tt it reads a 4 MHz rejection of 32.52 dB against 32.38 dB at 2 ns, in 94 s.
 
+Power-up benches slowed by the operating-point fallback
+   With the fallback's step at 10 ns, make check took 1058 s on a clean clone. The start-up and
+   function benches at ss_cold found no operating point at zero supply and ran the whole 300 us
+   fallback at that step, and the start-up bench there took about 9 minutes. Both benches power
+   up from zero, so their transients now start with every node at zero (uic) and need no
+   operating point at t = 0. At ss_cold they read 16.68 us and 39.30 dB against 16.67 us and
+   39.31 dB before, in 88 s and 102 s.
+
 Settling below the solver's tolerance
    The 0.1% band of a 100 mV step is about 160 uV on a node near 2.1 V, below what
    reltol = 1e-4 resolves. The settle bench tightens the solver to reltol = 1e-6 for its
