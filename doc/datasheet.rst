@@ -11,7 +11,7 @@ of two RC poles between the loop and the pin keeps the stopband at 50 dB or more
 Every figure here is from simulation with the core, both floating resistors and the gain
 stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
 unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
-that ``.ci/run`` made on a clean clone of commit 076151c (SIGNOFF PASS, five corners), and the
+that ``.ci/run`` made on a clean clone of commit d6c914d (SIGNOFF PASS, five corners), and the
 transistor curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). The
 figures marked as model come from the Verilog-A model (model/gursk.va) through ``make records``
 on the same circuits, with the parameters that its bench fitted at each corner. Where a figure
@@ -192,10 +192,10 @@ doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps (extracted cor
      - 5.8
      - 6.1
    * - 1 us ramp
-     - 11.8
+     - 12.2
      - 16.7
      - 8.9
-     - 13.4
+     - 13.7
      - 13.3
    * - 50 us ramp
      - 0

@@ -358,7 +358,7 @@ the entry names a block bench or a hand run.
      - A passive two-pole section outside the loop, rppd 1 kohm into 16 pF and 7 kohm into
        1 pF before the pin. A second follower for the pin gained only 6 dB in a review deck.
      - stopband_floor, stopband_10mhz and stopband_30mhz rows; codes bench at codes 0 and 7
-     - Least attenuation from 20 to 100 MHz 50.4 to 54.1 dB, 53.7 to 57.8 dB at 30 MHz, 48.5 to 52.9 dB at 10 MHz; codes 0 and 7 at least 53.9 and 49.0 dB from 20 to 100 MHz (CI run of 076151c); met
+     - Least attenuation from 20 to 100 MHz 50.4 to 54.1 dB, 53.7 to 57.8 dB at 30 MHz, 48.5 to 52.9 dB at 10 MHz; codes 0 and 7 at least 53.9 and 49.0 dB from 20 to 100 MHz (CI run of d6c914d); met
    * - AE
      - A 100 mV step at code 4 settled to 0.1% in 18.8 us at tt, and the passband sagged 0.23
        to 0.26 dB from 10 kHz to 100 kHz. Signal coupled onto the filtered Mp1 line (vbpr) and
@@ -368,7 +368,7 @@ the entry names a block bench or a hand run.
        follower's current source sits on its diode. Branch C went from 8 to 32 units to hold
        its own noise, for 14.4 uA. Every bench takes the cutoff against the gain at 10 kHz.
      - settle_0p1 and shelf rows; noise row
-     - 0.1% in 1.54 to 2.25 us, sag -0.003 to 0.003 dB, noise 146.6 uV at tt (CI run of 076151c); met
+     - 0.1% in 1.54 to 2.25 us, sag -0.003 to 0.003 dB, noise 146.6 uV at tt (CI run of d6c914d); met
    * - AF
      - PSRR at 100 kHz was 28.1 to 29.7 dB against the stretch goal of 40 dB.
      - Stretch goal missed
@@ -377,14 +377,16 @@ the entry names a block bench or a hand run.
        -35.2 dB at tt. A longer cell 1 input cost gain and its flatness over temperature and
        was not taken.
      - psrr row (stretch, gates nothing); psrr_split bench
-     - 33.6 to 36.3 dB (CI run of 076151c); open (psrr_stretch)
+     - 33.6 to 36.3 dB (CI run of d6c914d); open (psrr_stretch)
    * - AG
      - make check took 958 s on 8 cores, led by the function bench at ss_cold (632 s, 2 ns
        steps over 80 us).
      - CI time
      - The function bench steps at 5 ns and ends at 70 us, 0.14 dB from the 2 ns figure at tt.
+       The power-up benches start from zero node voltages, not from the operating point's slow
+       fallback.
      - .ci/run prints make check's time
-     - make check 867 s on 8 cores, with other simulations sharing the machine (CI run of 076151c)
+     - make check 853 s on 8 cores (CI run of d6c914d)
    * - AH
      - In a fresh review of the changed top level, reference and follower, the first output
        section (1.5 kohm into 12 pF, 2.5 kohm into 8 pF) left the code span at 1.98 at ff_hot
@@ -394,7 +396,7 @@ the entry names a block bench or a hand run.
      - The section now has a high second resistor and a small last capacitor, which keeps
        its two poles near 5.6 and 13 MHz, and C1 equals C2 again (see AI).
      - codes_span row
-     - Span 2.096 to 2.143 (CI run of 076151c); met
+     - Span 2.096 to 2.143 (CI run of d6c914d); met
    * - AI
      - In the same review, the pin's magnitude with C1 cut to 16% below C2 drooped like a
        second-order Q of about 0.61 (0.24 dB at 300 kHz, tt), although a fit of the pin's
@@ -411,7 +413,7 @@ the entry names a block bench or a hand run.
      - The model carries the output section, with each rppd and MIM capacitor simulated at
        the corner by the model bench.
      - model_cutoff row
-     - Model cutoff within 0.33% to 0.54% (CI run of 076151c); met
+     - Model cutoff within 0.33% to 0.54% (CI run of d6c914d); met
    * - AK
      - In the same review, the output section's pole figures in the top level's comments
        (7 and 20 MHz) were wrong: they were 3.3 and 17 MHz with the 2 pF load.

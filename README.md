@@ -40,9 +40,8 @@ and carries the long records that are too slow for the transistors.
 ## Results
 
 All figures below come from the `signoff run` of the three configurations in signoff/ that
-`.ci/run` made on a clean clone of commit 076151c (gursk SIGNOFF PASS, with all three planted
-faults caught; gursk_fres and gursk_gain SIGNOFF PASS; make check 867 s on 8 cores, with other
-simulations sharing the machine). The corners are tt (tt,
+`.ci/run` made on a clean clone of commit d6c914d (gursk SIGNOFF PASS, with all three planted
+faults caught; gursk_fres and gursk_gain SIGNOFF PASS; make check 853 s on 8 cores). The corners are tt (tt,
 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast
 passives), ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast
 passives).
@@ -69,7 +68,7 @@ scripts/results_table.py from that run.
 | 4 MHz rejection from power-up | 15 dB at least | 32.5 | 39.3 | 27.0 | 38.6 | 27.5 | met, extracted core |
 | 4 MHz rejection from power-up, tt | 20 dB at least | 32.5 |  |  |  |  | met, extracted core |
 | Step overshoot, code 7 | 10% at most | 4.8 | 4.7 | 5.1 | 5.3 | 5.1 | met, extracted core |
-| Start-up settling, 1 us and 50 us ramps | 50 us at most | 11.8 | 16.7 | 8.9 | 13.4 | 13.3 | met, extracted core |
+| Start-up settling, 1 us and 50 us ramps | 50 us at most | 12.2 | 16.7 | 8.9 | 13.7 | 13.3 | met, extracted core |
 | Model cutoff against transistors | 3% at most | 0.43 | 0.33 | 0.54 | 0.43 | 0.54 | met, model against extracted core |
 | Pole Q of the loop at code 4 (project row) | 0.672 to 0.742 | 0.710 | 0.707 | 0.718 | 0.723 | 0.719 | met, extracted core |
 | Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 1.06 |  |  |  |  | met, extracted core |
@@ -90,9 +89,9 @@ scripts/results_table.py from that run.
 A settling time of 0 means that vout was inside 5 mV of its final level before the ramp ended.
 A negative sag means that the gain at 100 kHz is above the gain at 10 kHz. The pole Q is fitted
 to the loop's response at the follower's output, ahead of the output section's two real poles.
-The ten crossings of doc/crossings.rst (make crossings on the same circuits, extracted core,
-with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its step limit was cut to 0.5 us)
-meet every row, and the 200 samples
+The ten crossings of doc/crossings.rst (make crossings on the circuits of commit 076151c,
+extracted core, with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its step limit was
+cut to 0.5 us) meet every row, and the 200 samples
 of doc/mismatch.rst (make mismatch, extracted core) meet the gain, cutoff and Q limits. Against
 the schematic with estimated wire loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q
 by about 1.6%, and doc/design_notes.rst explains each figure that moved by more than 3%.
