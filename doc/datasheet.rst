@@ -32,7 +32,7 @@ Pins
    * - ``vout``
      - Output
      - Filter output behind the output section, about 2.06 V DC at tt and up to 2.37 V at
-       3.0 V and 125 C, with 8.2 to 9.6 kohm of output impedance at 1 MHz. The response is
+       3.0 V and 125 C, with 8.3 to 9.8 kohm of output impedance at 1 MHz. The response is
        characterised with a 2 pF load.
    * - ``vref``
      - Output
@@ -64,8 +64,8 @@ fitted at ``vf``, is 0.707 to 0.723 at code 4 over the five corners and within 1
 over the eight codes at tt. C1 equals C2 within 1%, which sets that Q against the device
 capacitance on the two filter nodes and the ladder's load on ``vf``. The loop's slight excess
 Q makes up for the ladder's droop, and at tt the pin is 0.06 dB down at 300 kHz and 0.39 dB
-down at 500 kHz (``make plots``), as a Butterworth section with the same 0.90 MHz cutoff
-would be.
+down at 500 kHz (``make plots``), as a Butterworth section with the same 0.90 MHz cutoff is by
+calculation.
 
 Select pins
 -----------
@@ -585,13 +585,13 @@ Source
 
 Load and sampling
    The response is characterised with a 2 pF load, which is part of the output section's
-   last pole. ``vout`` has 8.2 to 9.6 kohm of output impedance at 1 MHz over the corners (pin
+   last pole. ``vout`` has 8.3 to 9.8 kohm of output impedance at 1 MHz over the corners (pin
    bench, ``signoff sim``), almost all of it the section's two resistors. A sampling capacitor
    of 2 pF that meets the pin 0.5 V away from it pulls the pin by 313 to 332 mV, and the pin is
    back within 122 uV (a 4096th of the step) 0.78 to 1.11 us later. An ADC whose sampler holds
    its last sample draws only the change between samples. One that empties its sampling
    capacitor every sample draws an average current that the output resistance turns into a
-   gain error of about R x C x fs, 1.8% at 1 MS/s with 2 pF. Such an ADC needs a buffer after
+   gain error of about R x C x fs, about 2% at 1 MS/s with 2 pF. Such an ADC needs a buffer after
    gursk, or a track time of at least 1.1 us.
 
 Stopband floor

@@ -292,9 +292,9 @@ Stopband held only by the follower
    resistors' own terminal capacitance leaves the fast corners near 53 dB with any follower. A
    local loop cannot lower the output impedance enough there within the supply row, because
    its unity gain stays below gm / C of its output device. A second follower for the pin, a
-   copy of the first, gained only 6 dB in a review deck, because the loop follower's
-   gate-source capacitance carries the feed-through back onto the gain stage's output. The
-   pin now sits behind a passive section outside the loop, rppd 1 kohm into 16 pF and rppd
+   copy of the first fed from the gain stage's output, read 34.2 dB at 30 MHz against 28.4 dB
+   for the pin on the loop follower (scratch deck, tt, extracted core, present capacitors), for
+   another 115 uA. The pin now sits behind a passive section outside the loop, rppd 1 kohm into 16 pF and rppd
    7 kohm into 1 pF, whose two poles lie near 5.6 and 13 MHz with the 2 pF load. It costs no
    current. Its price is the pin's output impedance (about 8 kohm), 28 uV of its own noise at
    tt, and a few degrees of phase in the band.
@@ -350,7 +350,8 @@ Branch C noise with the Mp1 line unfiltered
    123 uV, most of it the channel noise of branch C's Mn3 copies, which now reaches every Mp1
    unfiltered and leaves the terminals as a common current. The line's filter had bought about
    110 uV in power, and the follower line's filter about 38 uV. Branch C was raised to 32 units,
-   which read 165 uV in the same deck for 14.4 uA more supply. With the output section, which
+   which read 165 uV in the same deck for about 14 uA more supply (336 to 350 uA at tt, supply
+   bench). With the output section, which
    also cuts the noise above the band, the noise bench reads 146.6 uV at tt.
 
 Supply rejection by block
@@ -533,17 +534,20 @@ Benches and measurement scripts
 -------------------------------
 
 Function bench too long for CI
-   The function bench stepped at 2 ns over 80 us from power-up and took 632 s at ss_cold, the
-   longest run of the sign-off. It now steps at 5 ns and ends at 70 us, keeping the last 20 us.
+   The function bench stepped at 2 ns over 80 us from power-up and was the longest bench of
+   the sign-off, at ss_cold. It now steps at 5 ns and ends at 70 us, keeping the last 20 us.
    At tt it reads a 4 MHz rejection of 32.52 dB against 32.38 dB at 2 ns, in 94 s.
 
 Power-up benches slowed by the operating-point fallback
    With the fallback's step at 10 ns, make check took 1058 s on a clean clone. The start-up and
    function benches at ss_cold found no operating point at zero supply and ran the whole 300 us
-   fallback at that step, and the start-up bench there took about 9 minutes. Both benches power
+   fallback at that step. The start-up bench at ss_cold finished last, 3.4 minutes after every
+   other bench. Both benches power
    up from zero, so their transients now start with every node at zero (uic) and need no
    operating point at t = 0. At ss_cold they read 16.68 us and 39.30 dB against 16.67 us and
-   39.31 dB before, in 88 s and 102 s.
+   39.31 dB before, in 88 s and 102 s. At tt the start-up settling moved from 11.81 to 12.16 us
+   and at ss_hot from 13.40 to 13.73 us (sign-off runs of 076151c and d6c914d). The starting
+   state is the only change to that bench between the two runs.
 
 Settling below the solver's tolerance
    The 0.1% band of a 100 mV step is about 160 uV on a node near 2.1 V, below what

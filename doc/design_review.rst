@@ -356,7 +356,8 @@ the entry names a block bench or a hand run.
        at its least from 20 to 100 MHz. An ideal follower read 55.7 dB at 30 MHz at tt.
      - Lets tones from above 20 MHz fold into the ADC's band
      - A passive two-pole section outside the loop, rppd 1 kohm into 16 pF and 7 kohm into
-       1 pF before the pin. A second follower for the pin gained only 6 dB in a review deck.
+       1 pF before the pin. A second follower for the pin read 34.2 dB at 30 MHz against
+       28.4 dB in a scratch deck at tt, for another 115 uA.
      - stopband_floor, stopband_10mhz and stopband_30mhz rows; codes bench at codes 0 and 7
      - Least attenuation from 20 to 100 MHz 50.4 to 54.1 dB, 53.7 to 57.8 dB at 30 MHz, 48.5 to 52.9 dB at 10 MHz; codes 0 and 7 at least 53.9 and 49.0 dB from 20 to 100 MHz (CI run of d6c914d); met
    * - AE
@@ -374,8 +375,8 @@ the entry names a block bench or a hand run.
      - Stretch goal missed
      - The line changes of AE and the output section raised it. The psrr_split bench gives
        each block's share; the gain stage's l = 1 um devices now let through the largest one,
-       -35.2 dB at tt. A longer cell 1 input cost gain and its flatness over temperature and
-       was not taken.
+       -35.2 dB at tt. A longer cell 1 input cost 0.27 dB of gain in a scratch deck, and its
+       l = 1 um is what holds the gain flat over temperature, so it was not taken.
      - psrr row (stretch, gates nothing); psrr_split bench
      - 33.6 to 36.3 dB (CI run of d6c914d); open (psrr_stretch)
    * - AG
@@ -405,7 +406,7 @@ the entry names a block bench or a hand run.
      - C1 equals C2 within 1%, and the q rows fit the loop's response at the follower's
        output, ahead of the section's real poles.
      - q, q_codes and q_mismatch rows
-     - Loop Q 0.707 to 0.723, 0.707 to 0.713 under mismatch; the pin is 0.39 dB down at 500 kHz, as a Butterworth at the same cutoff (make plots, tt)
+     - Loop Q 0.707 to 0.723, 0.707 to 0.713 under mismatch; the pin is 0.39 dB down at 500 kHz (make plots, tt), as a Butterworth at the same cutoff is by calculation
    * - AJ
      - In the same review, a model that ended at the follower read the cutoff about 5% above
        the pin's at every corner.
@@ -429,4 +430,4 @@ the entry names a block bench or a hand run.
      - The pin bench prints the output impedance and the settling of a 2 pF kick-back, and
        the datasheet states the limit.
      - pin bench
-     - 8.2 to 9.6 kohm at 1 MHz; a 0.5 V kick of 2 pF dips the pin 313 to 332 mV and settles to 122 uV in 0.78 to 1.11 us (pin bench, signoff sim at the five corners)
+     - 8.3 to 9.8 kohm at 1 MHz; a 0.5 V kick of 2 pF dips the pin 313 to 332 mV and settles to 122 uV in 0.78 to 1.11 us (pin bench, signoff sim at the five corners)

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from wrdata import read_rows
+from wrdata import read_columns
 
 CORNER = "extracted core, tt, 3.3 V, 27 C"
 
@@ -27,19 +27,7 @@ class PlotError(Exception):
 
 def load_wave(path):
     """Return the x values and the vector columns of an ngspice wrdata file."""
-    rows = read_rows(path, PlotError)
-    if len(rows) < 10:
-        raise PlotError(f"{path}: {len(rows)} rows, too few for a curve")
-    if len(rows[0]) < 2 or len(rows[0]) % 2:
-        raise PlotError(f"{path}: {len(rows[0])} columns, expected x and value pairs")
-    data = np.array(rows)
-    x = data[:, 0]
-    if np.any(np.diff(x) <= 0):
-        raise PlotError(f"{path}: x values do not increase")
-
-    # wrdata repeats the x column before each vector
-    columns = [data[:, 2 * index + 1] for index in range(data.shape[1] // 2)]
-    return x, columns
+    return read_columns(path, PlotError, 10, "a curve")
 
 
 def load(path):

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-from model_bench import environment, run_deck
+from model_bench import FAILURE_SIGNS, environment, run_deck
 from model_fit import FitError, figures
 
 TOP = "spice/gursk.spice"
@@ -20,11 +20,6 @@ FREQUENCY = "100k"
 SUM_LIMIT_PCT = 1.0
 BENCH_NODES = {"vin": "vin", "vout": "vout", "vref": "vref", "sel0": "sel0", "sel1": "sel1",
                "sel2": "sel2", "vdd": "vdd", "vss": "0"}
-
-# Log lines that leave the deck's circuit wrong, checked again on a log read alone
-QUIET_ERRORS = re.compile(r"too (few|many) parameters for subcircuit|is not a valid .* line, ignored|"
-                          r"undefined parameter|unable to open input file", re.I)
-
 
 class SplitError(Exception):
     pass
@@ -174,8 +169,10 @@ def deck_body(ports, blocks, shared):
 
 def read_outputs(log, shares):
     """Complex vout of each share's run and of the run with every supply."""
-    if QUIET_ERRORS.search(log):
-        raise SplitError(f"ngspice: {QUIET_ERRORS.search(log).group(0)}")
+    # Check a log that was read alone as run_deck checks the ones it runs
+    for line in log.splitlines():
+        if any(sign in line.lower() for sign in FAILURE_SIGNS):
+            raise SplitError(f"ngspice: {line.strip()}")
     try:
         found = figures(log)
     except FitError as error:

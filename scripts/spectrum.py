@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from rundir import run_path
-from wrdata import read_rows
+from wrdata import read_columns
 
 
 class SpectrumError(Exception):
@@ -17,18 +17,7 @@ class SpectrumError(Exception):
 
 def load_wrdata(path):
     """Return time and the value columns of an ngspice wrdata file."""
-    rows = read_rows(path, SpectrumError)
-    if rows and len(rows[0]) % 2:
-        raise SpectrumError(f"{path}: odd column count {len(rows[0])}")
-    if len(rows) < 16:
-        raise SpectrumError(f"{path}: {len(rows)} rows, too few for a spectrum")
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise SpectrumError(f"{path}: time does not increase")
-    # wrdata repeats the time column before each vector
-    columns = [data[:, 2 * index + 1] for index in range(data.shape[1] // 2)]
-    return time, columns
+    return read_columns(path, SpectrumError, 16, "a spectrum")
 
 
 def window_periods(time, period, periods):

@@ -3,6 +3,8 @@
 import math
 import os
 
+import numpy as np
+
 
 def read_rows(path, error):
     """Return the rows of a wrdata file as lists of floats, all of one length.
@@ -28,3 +30,21 @@ def read_rows(path, error):
                 raise error(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
             rows.append(values)
     return rows
+
+
+def read_columns(path, error, least_rows, purpose):
+    """Return x and the vector columns of a wrdata file, which repeats x before each vector.
+
+    Raise the given exception class on fewer than least_rows rows, an odd column count or
+    x values that do not increase.
+    """
+    rows = read_rows(path, error)
+    if len(rows) < least_rows:
+        raise error(f"{path}: {len(rows)} rows, too few for {purpose}")
+    if len(rows[0]) < 2 or len(rows[0]) % 2:
+        raise error(f"{path}: {len(rows[0])} columns, expected x and value pairs")
+    data = np.array(rows)
+    x = data[:, 0]
+    if np.any(np.diff(x) <= 0):
+        raise error(f"{path}: x values do not increase")
+    return x, [data[:, 2 * index + 1] for index in range(data.shape[1] // 2)]

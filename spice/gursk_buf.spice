@@ -10,7 +10,7 @@ xmf vss in out out sg13_hv_pmos w=400u l=0.5u ng=20
 * Own bias line for the current source
 * The source runs at about 0.2 V of overdrive from its own diode, not from vbp, because vbp's 0.6 V overdrive
 * would leave it in triode at 3.0 V and 125 C with vout near 2.4 V. Its gate sits straight on the
-* diode, so the line is low-impedance through the band and the drain's overlap couples no signal onto it.
+* diode, so the line is low-impedance through the band and the drain's overlap couples little signal onto it.
 xmps out vbf vdd vdd sg13_hv_pmos w=240u l=2u ng=12
 xmpd vbf vbf vdd vdd sg13_hv_pmos w=20u l=2u
 xmnm vbf nd vss vss sg13_hv_nmos w=4u l=4u

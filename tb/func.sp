@@ -29,8 +29,7 @@ echo "vref_v = $&vr"
 
 * Start from zero supply, keep the last 20 us
 * A 5 ns step over the whole run reads the 4 MHz rejection within 0.15 dB of a 2 ns step at
-* tt, in a third of the time.
-* The run starts with every node at zero (uic), as the supply does.
+* tt. The run starts with every node at zero (uic), as the supply does.
 tran 5n 70u 50u 5n uic
 wrdata func_wave.txt v(src) v(vout)
 meas tran vout_avg avg v(vout) from=50u to=70u

@@ -29,7 +29,8 @@ op
 let vr = v(vref)
 alter vsig dc = vr
 
-* Output impedance, the load's far plate at ground
+* Output impedance, with the load taken off the pin
+alter cload = 1e-18
 ac dec 20 10k 10meg
 meas ac zout1m find vm(vout) at=1meg
 meas ac zout100k find vm(vout) at=100k
@@ -39,6 +40,7 @@ echo "zout_1mhz_ohm = $&zout_1mhz_ohm"
 echo "zout_100khz_ohm = $&zout_100khz_ohm"
 
 * Kick-back, settled to a 4096th of the 0.5 V step
+alter cload = 2p
 option reltol=1e-6 vntol=1e-8 abstol=1e-14
 tran 0.2n 4u 0 1n
 meas tran vbefore avg v(vout) from=1.5u to=2u

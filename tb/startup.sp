@@ -28,8 +28,8 @@ alter vsigf dc = vrf
 alter vsigs dc = vrs
 
 * Settle is the last time vout is 5 mV off its final level
-* The run starts from zero supply with every node at zero (uic), which is the state that an
-* operating point at t = 0 would find, without its slow transient fallback.
+* The run starts from zero supply with every node at zero (uic), as a power-up does, without the
+* operating point at t = 0 and its slow transient fallback.
 tran 20n 160u 0 50n uic
 meas tran finalf avg v(voutf) from=150u to=160u
 meas tran finals avg v(vouts) from=150u to=160u

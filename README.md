@@ -32,7 +32,7 @@ and carries the long records that are too slow for the transistors.
 | Pin | Direction | Description |
 |---|---|---|
 | vin | input | Signal input, centred on vref. Drive it from a source of 1 kohm or less. |
-| vout | output | Filter output behind the output section, about 2.06 V DC at tt and up to 2.37 V at 3.0 V and 125 C. Its output impedance is 8.2 to 9.6 kohm at 1 MHz. The response is characterised with a 2 pF load. |
+| vout | output | Filter output behind the output section, about 2.06 V DC at tt and up to 2.37 V at 3.0 V and 125 C. Its output impedance is 8.3 to 9.8 kohm at 1 MHz. The response is characterised with a 2 pF load. |
 | vref | output | Signal level, about 1.09 V at tt. It is a diode node of high impedance (tens of kohm), so buffer it before it drives anything. |
 | sel0, sel1, sel2 | input | Cutoff code, static 0/vdd CMOS levels, sel2 the most significant bit. |
 | vdd, vss | supply | 3.0 V to 3.6 V, -40 C to 125 C. |
@@ -92,9 +92,11 @@ to the loop's response at the follower's output, ahead of the output section's t
 The ten crossings of doc/crossings.rst (make crossings on the circuits of commit 076151c,
 extracted core, with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its step limit was
 cut to 0.5 us) meet every row, and the 200 samples
-of doc/mismatch.rst (make mismatch, extracted core) meet the gain, cutoff and Q limits. Against
-the schematic with estimated wire loads, the extraction lowers the cutoff by 3.4% to 3.9% and Q
-by about 1.6%, and doc/design_notes.rst explains each figure that moved by more than 3%.
+of doc/mismatch.rst (make mismatch, extracted core) meet the gain, cutoff and Q limits. In the
+sign-off runs of commits e8d16a5 (schematic) and cc78d57 (extracted core, the one drawn here)
+the extraction lowered the cutoff by 3.4% to 3.9% and Q by about 1.6%. That comparison was not
+run again on the present circuits. doc/design_notes.rst explains each figure that
+moved by more than 3%.
 
 ## Model
 
