@@ -88,6 +88,31 @@ Code change kicked the Mn3 line
    and Mn3 now add their noise at mid, and the output noise at tt rose from 148 to 156 uV in
    a hand run. Their output conductance at mid lowers the code 0 gain by about 0.09 dB.
 
+Mid node short of its margin at fs, 3.0 V, -40 C
+   With Mn3 at 3u/10u the resistor bench (fres_block, schematic, fs, 3.0 V, -40 C) put the mid
+   node 0.128 V above Mn3's saturation with the 100 mV peak, against the review's 0.15 V. Fast
+   NMOS give the lowest vref and slow PMOS the largest Mp2 drop, and cold leaves Mn3's
+   saturation voltage at 0.172 V. Three ways were tried at that crossing:
+
+   - A higher vref, its diode narrowed from 1.5u to 1.2u and the gain stage's input from 8u to
+     6.4u to keep the stage's current: the margin rose to 0.173 V, but the input then runs at
+     the diode's larger overdrive and the stage's gain fell from 1.603 to 1.446 at tt (gain
+     block bench). Its load trimmed from 5.45u to 4.4u brought the gain back to 1.606, and
+     lifted the stage's output by 140 mV at ss, 3.0 V, 125 C (1.656 to 1.796 V), which the
+     follower's current source would lose from its headroom at that corner. The whole filter
+     was not run with this trial. Not taken, because the next way costs no headroom.
+   - Mn3 at 4.5u/10u: 0.1496 V, still short.
+   - Mn3 at 6u/10u: 0.162 V, with its saturation voltage at 0.139 V. Taken, with every Mn3
+     replica and copy of the reference at the same size.
+
+   The wider Mn3 adds 6 pF to vbn (19 against 13 pF at tt, an AC probe of the reference bench
+   with both resistors). The reference bench still settles vbn within 1 mV 3.9 us into the ramp
+   at ss_cold, against 8.6 us before; vbn now sits 66 mV lower there (0.779 against 0.845 V).
+   Its larger gm adds noise at mid: 152.2 against 147.4 uV at the output at tt (noise bench,
+   schematic). The resistor cell grew from 25.4 to 28.4 um in height.
+   In make crossings on the drawn circuits the least margin over the ten crossings is now
+   0.162 V, at fs, 3.0 V, -40 C, where THD is -58.6 dBc, and every row is met at every crossing.
+
 Bias and reference lines
 ------------------------
 
@@ -96,8 +121,8 @@ vref lower than planned
    the 1.11 V of the plan's level table, so the mid node missed its 0.15 V margin at that
    crossing. The diode was narrowed to 1.5u/4u (1.09 V at tt), and the gain stage's input
    device was scaled with it to keep its density. With Mn3 later moved to moderate inversion
-   (see above), a hand run of the resistor bench at fs, 3.0 V and -40 C still leaves only
-   0.128 V of margin, so that crossing stays on the open list.
+   (see above), the resistor bench at fs, 3.0 V and -40 C still left only 0.128 V of margin.
+   See "Mid node short of its margin at fs, 3.0 V, -40 C" for the fix.
 
 Filtered Mn3 line noise
    The first reference filtered the replica's vbn through a 450 kohm MOS resistor into 5 pF.

@@ -184,9 +184,9 @@ the entry names a block bench or a hand run.
      - At fs, 3.0 V, -40 C the resistor's mid node is 0.128 V above Mn3's saturation with the 100 mV
        peak, against the 0.15 V rule.
      - Margin short at a crossing
-     - Not fixed. Listed on the open list (mid_margin), see case AA.
+     - Fixed with case AA: Mn3 at 6u/10u.
      - make crossings (fres_block margin_v, thd)
-     - 0.128 V, THD -59.1 dBc, every row met at that crossing; open
+     - 0.162 V, THD -58.6 dBc, every row met at that crossing; met
    * - K
      - At ff, 3.6 V, 125 C the off groups' gate switches leaked into the filtered vbn line, which sat
        15.8 mV low at code 0, so each unit carried 9% less than the replica and the cutoff fell 2 to
@@ -331,10 +331,12 @@ the entry names a block bench or a hand run.
        incremental gain is 0.969 at -0.1 V and 0.983 at +0.1 V, about -55 dBc of second harmonic
        from the ladder alone.
      - Margin short at a crossing, THD within its limit
-     - Not fixed. A wider Mn3 or a higher vref would restore the margin, at a cost in vbn
-       coupling or in the gain stage's headroom. Listed on the open list with its figure.
+     - Mn3 widened from 3u/10u to 6u/10u, with every Mn3 replica and copy of the reference,
+       which lowers its saturation voltage to 0.139 V at that crossing. A higher vref was tried
+       and not taken: keeping the gain stage's current and gain cost 140 mV of the stage's
+       output level at ss, 3.0 V, 125 C (design notes, "Mid node short of its margin").
      - make crossings (fres_block margin_v, thd)
-     - 0.128 V at fs, 3.0 V, -40 C in make crossings, THD -59.1 dBc there; open (mid_margin)
+     - 0.162 V at fs, 3.0 V, -40 C in make crossings, THD -58.6 dBc there; met
    * - AB
      - The vbp filter's comment gave a corner of 2.4 to 3.2 kHz. A review deck read 0.78 kHz
        (ss, 125 C, 3.0 V) to 9.8 kHz (ff, -40 C, 3.6 V), which leaves the noise budget's 10 kHz

@@ -22,38 +22,40 @@ set mp2_x 4.6
 set finger 0.88
 set finger0 [expr {$mp2_x - 3.52}]
 
-# Rows, from the bottom of the column
+# Rows, from the bottom of the column; the rows above Mn3 are given from its top edge
 # The n+ ties keep 0.43 um from the PMOS channels, whose pSD reaches 0.4 um past the gate.
 set vss_y -0.05
-set mn3_y 2.27
-set side_well_bottom 4.3
-set side_tap_y 5.1
-set mp2_y 10.85
-set tie_y 16.95
-set side_well_top 17.75
-set switch_y 18.97
-set xop_y 21.05
-set mp1_y 22.85
-set vdd_y 24.08
-set vdd_well_bottom 20.025
-set vdd_well_top 24.88
+set mn3_w 6 ;# Mn3's width, as in the netlist
+set mn3_y [expr {0.77 + $mn3_w / 2.0}]
+set mn3_top [expr {$mn3_y + $mn3_w / 2.0}]
+set side_well_bottom [expr {$mn3_top + 0.53}]
+set side_tap_y [expr {$mn3_top + 1.33}]
+set mp2_y [expr {$mn3_top + 7.08}]
+set tie_y [expr {$mn3_top + 13.18}]
+set side_well_top [expr {$mn3_top + 13.98}]
+set switch_y [expr {$mn3_top + 15.2}]
+set xop_y [expr {$mn3_top + 17.28}]
+set mp1_y [expr {$mn3_top + 19.08}]
+set vdd_y [expr {$mn3_top + 20.31}]
+set vdd_well_bottom [expr {$mn3_top + 16.255}]
+set vdd_well_top [expr {$mn3_top + 21.11}]
 
 # Metal3 tracks
 # The six Mp2 gate lines run between a and b, in mirrored order, to keep a and b apart.
-set side_track {A 7.1 B 14.7}
-set dgate_y0 8.4
+set side_track [list A [expr {$mn3_top + 3.33}] B [expr {$mn3_top + 10.93}]]
+set dgate_y0 [expr {$mn3_top + 4.63}]
 set dgate_pitch 1.0
-set mid_y 19.95
-set local_y 22.945
+set mid_y [expr {$mn3_top + 16.18}]
+set local_y [expr {$mn3_top + 19.175}]
 
 # Enable lines on metal4, over the Mp1 row
 # On metal3 between mid and vbp they coupled 50 fF onto each, and a code change then kicked the
 # Mp1 line and took 10 us to settle.
-set en_y {23.5 24.05 24.6}
+set en_y [lmap dy {19.73 20.28 20.83} {expr {$mn3_top + $dy}}]
 
 # Metal2 drain strap and landing height on the top ends of the Mp2 stripes
-set dd_y 6.3
-set land_y 15.5
+set dd_y [expr {$mn3_top + 2.53}]
+set land_y [expr {$mn3_top + 11.73}]
 
 # Device geometry from the centre, as drawn by the kit's mos_draw
 set mp2_stripe_top 4.835
@@ -65,7 +67,7 @@ set switch_gate_y 0.625
 set xop_stripe_y 0.095
 set xop_gate_y -0.625
 set long_stripe_y -0.095
-set long_gate_y 1.625
+set long_gate_y [expr {$mn3_w / 2.0 + 0.125}]
 set mp1_stripe_y 0.095
 set mp1_gate_y -0.625
 set mp2_well_half 4.29
@@ -152,7 +154,7 @@ proc tie {diffusion contact x1 y x2} {
 
 # One unit column
 proc column {index side unit group host} {
-    global pitch centre outer mp2_x finger finger0
+    global pitch centre outer mp2_x finger finger0 mn3_w
     global vss_y mn3_y side_well_bottom side_tap_y mp2_y tie_y side_well_top switch_y xop_y mp1_y vdd_y
     global vbn_y dd_y side_track dgate_y0 dgate_pitch mid_y en_y vbp_y local_y land_y
     global mp2_stripe_top mp2_gate_y tie_stripe_y tie_gate_y switch_stripe_y switch_gate_y
@@ -171,9 +173,9 @@ proc column {index side unit group host} {
     set s_y [dict get $side_track $side]
 
     # Draw Mn3, source to the vss rail, drain up to mid
-    device sg13_hv_nmos XN$name $xc $mn3_y w 3 l 10 nf 1 topc 1 botc 0
+    device sg13_hv_nmos XN$name $xc $mn3_y w $mn3_w l 10 nf 1 topc 1 botc 0
     set stripe [expr {$mn3_y + $long_stripe_y}]
-    rect metal1 [expr {$right - $stripe_half}] $vss_y [expr {$right + $stripe_half}] [expr {$mn3_y - 1.4}]
+    rect metal1 [expr {$right - $stripe_half}] $vss_y [expr {$right + $stripe_half}] [expr {$mn3_y - $mn3_w / 2.0 + 0.1}]
     via1 $left $stripe
     line $left $stripe $mid_y
     via2 $left $mid_y

@@ -6,9 +6,10 @@
 * ties to the reference's vbpr line.
 * Mp2 (XD) at w 80u l 0.5u runs deep in weak inversion (gm/ID 25 /V at
 * 0.6 uA) for the lowest source-gate drop, which keeps mid clear of Mn3 at
-* -40 C. Mn3 (XN) at w 3u l 10u runs in moderate inversion, so its gate
-* overlap and gm couple little of mid's signal and of vbn's noise into the
-* ladder, and its low gds keeps the ladder loss and the imbalance under 1%.
+* -40 C. Mn3 (XN) at w 6u l 10u runs in moderate inversion. Its width sets
+* its saturation voltage, 0.14 V at fs, 3.0 V, -40 C, which leaves mid 0.16 V
+* clear with the 100 mV peak there. Its length keeps gds, the ladder loss and
+* the imbalance under 1%.
 * Units 1 to 5 of each side are always on. Unit 6 is group 0, units 7 and 8
 * group 1, units 9 to 12 group 2.
 
@@ -23,11 +24,11 @@ XDA2 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA3 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA4 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA5 mid mid a a sg13_hv_pmos w=80u l=0.5u ng=8
-XNA1 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA2 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA3 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA4 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA5 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA1 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA2 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA3 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA4 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA5 mid vbn vss vss sg13_hv_nmos w=6u l=10u
 
 * Side A, switched units
 XPA6 pda6 vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -44,13 +45,13 @@ XDA9 dda9 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA10 dda10 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA11 dda11 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
 XDA12 dda12 dgatea2 a a sg13_hv_pmos w=80u l=0.5u ng=8
-XNA6 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA7 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA8 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA9 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA10 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA11 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNA12 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNA6 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA7 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA8 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA9 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA10 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA11 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNA12 mid vbn vss vss sg13_hv_nmos w=6u l=10u
 
 * Side A, drain switches
 * A group is switched at Mp1's drain and at Mp2, never at a bias gate, and every Mn3 stays on
@@ -112,11 +113,11 @@ XDB2 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB3 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB4 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB5 mid mid b b sg13_hv_pmos w=80u l=0.5u ng=8
-XNB1 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB2 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB3 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB4 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB5 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB1 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB2 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB3 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB4 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB5 mid vbn vss vss sg13_hv_nmos w=6u l=10u
 
 * Side B, switched units
 XPB6 pdb6 vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -133,13 +134,13 @@ XDB9 ddb9 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB10 ddb10 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB11 ddb11 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
 XDB12 ddb12 dgateb2 b b sg13_hv_pmos w=80u l=0.5u ng=8
-XNB6 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB7 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB8 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB9 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB10 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB11 mid vbn vss vss sg13_hv_nmos w=3u l=10u
-XNB12 mid vbn vss vss sg13_hv_nmos w=3u l=10u
+XNB6 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB7 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB8 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB9 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB10 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB11 mid vbn vss vss sg13_hv_nmos w=6u l=10u
+XNB12 mid vbn vss vss sg13_hv_nmos w=6u l=10u
 
 * Side B, drain switches
 XSPB6 pdb6 en0 b vss sg13_hv_nmos w=1u l=0.5u

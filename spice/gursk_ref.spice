@@ -15,7 +15,7 @@ xmap vref vref pa pa sg13_hv_pmos w=80u l=0.5u ng=8
 xman vref vref vss vss sg13_hv_nmos w=1.5u l=4u
 
 * Branch B, eight unit replicas make the Mn3 line
-* Eight units settle vbn's 10 to 12 pF of gates and line capacitors within 7 us of the ramp at
+* Eight units settle vbn's 19 pF of gates and line capacitors within 4 us of the ramp at
 * ss_cold in the block bench.
 xmb1 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmb2 pb vbp vdd vdd sg13_hv_pmos w=1u l=10u
@@ -33,18 +33,18 @@ xmb13 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
 xmb14 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
 xmb15 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
 xmb16 vbnr vbnr pb pb sg13_hv_pmos w=80u l=0.5u ng=8
-xmb17 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb18 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb19 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb20 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb21 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb22 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb23 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
-xmb24 vbnr vbnr vss vss sg13_hv_nmos w=3u l=10u
+xmb17 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb18 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb19 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb20 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb21 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb22 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb23 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
+xmb24 vbnr vbnr vss vss sg13_hv_nmos w=6u l=10u
 
 * Mn3 line filter, bypassed while start is high
 * The long NMOS sit near threshold, so the resistance is about 70 Mohm at tt and 45 to 350 Mohm
-* over corners and crossings, into 10 to 12 pF, a corner of 40 to 330 Hz. Branch C copies the
+* over corners and crossings, into 19 pF, a corner of 24 to 190 Hz. Branch C copies the
 * line's own kT/C noise onto vbpr, so it cancels in the terminals. The resistor gates sit on pa,
 * not vdd, because their channel capacitance would couple supply ripple onto vbn.
 xmrn1 vbnr pa rn1 vss sg13_hv_nmos w=0.5u l=100u
@@ -98,39 +98,39 @@ xmcc vbpr vcg md vss sg13_hv_nmos w=160u l=1u ng=8
 * the resistors' mid and DIBL took 1.2% off every Mp1 at ss_cold.
 xmg1 vcg vbp vdd vdd sg13_hv_pmos w=1u l=10u
 xmg2 vcg vcg vcx vss sg13_hv_nmos w=5u l=1u                $ xmcc's density at one unit
-xmg3 vcx vcx vss vss sg13_hv_nmos w=3u l=10u               $ Mn3 replica
-xmc33 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc34 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc35 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc36 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc37 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc38 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc39 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc40 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc41 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc42 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc43 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc44 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc45 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc46 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc47 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc48 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc49 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc50 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc51 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc52 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc53 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc54 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc55 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc56 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc57 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc58 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc59 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc60 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc61 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc62 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc63 md vbn vss vss sg13_hv_nmos w=3u l=10u
-xmc64 md vbn vss vss sg13_hv_nmos w=3u l=10u
+xmg3 vcx vcx vss vss sg13_hv_nmos w=6u l=10u               $ Mn3 replica
+xmc33 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc34 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc35 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc36 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc37 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc38 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc39 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc40 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc41 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc42 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc43 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc44 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc45 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc46 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc47 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc48 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc49 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc50 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc51 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc52 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc53 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc54 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc55 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc56 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc57 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc58 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc59 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc60 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc61 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc62 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc63 md vbn vss vss sg13_hv_nmos w=6u l=10u
+xmc64 md vbn vss vss sg13_hv_nmos w=6u l=10u
 
 * Wire load estimate, 50 fF on each line, which spans both floating resistors
 cwvbn vbn vss 50f

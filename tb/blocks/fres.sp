@@ -12,7 +12,7 @@ Bbp vbp 0 I=0.6u*(temper+273.15)/300.15
 Cbp vbp vdd 1u
 XRP1 rep vbp vdd vdd sg13_hv_pmos w=1u l=10u
 XRP2 vbn vbn rep rep sg13_hv_pmos w=80u l=0.5u ng=8
-XRN3 vbn vbn 0 0 sg13_hv_nmos w=3u l=10u
+XRN3 vbn vbn 0 0 sg13_hv_nmos w=6u l=10u
 Cbn vbn 0 1u
 
 * Set the signal level and read the temperature

@@ -36,7 +36,7 @@ bn2 n2 0 v=v(vref)
 * Unit Mp1 on vbpr against a unit Mn3 on vbn, drains at the resistors' levels
 xp1 pd vbpr vdd vdd sg13_hv_pmos w=1u l=10u
 vpd pd pdm 0
-xn3 nd vbn 0 0 sg13_hv_nmos w=3u l=10u
+xn3 nd vbn 0 0 sg13_hv_nmos w=6u l=10u
 vnd nd0 nd 0
 bmid pdm 0 v=v(vref)
 bmid2 nd0 0 v=v(vref)-0.5
