@@ -11,7 +11,7 @@ of two RC poles between the loop and the pin keeps the stopband at 50 dB or more
 Every figure here is from simulation with the core, both floating resistors and the gain
 stage, extracted from its layout, and the other blocks as schematics with estimated wire loads,
 unless the text says otherwise. The tables come from the ``signoff run signoff/gursk.toml``
-that ``.ci/run`` made on a clean clone of commit d6c914d (SIGNOFF PASS, five corners), and the
+on commit 79ef417 (SIGNOFF PASS, five corners), and the
 transistor curves from ``make plots`` (``signoff sim``, tt, 3.3 V, 27 C, same circuits). The
 figures marked as model come from the Verilog-A model (model/gursk.va) through ``make records``
 on the same circuits, with the parameters that its bench fitted at each corner. Where a figure
@@ -88,50 +88,50 @@ static inputs and must be held at full CMOS levels.
      - 6
      - 7
    * - tt
-     - 0.534
-     - 0.629
-     - 0.722
-     - 0.810
-     - 0.898
-     - 0.978
-     - 1.058
-     - 1.133
+     - 0.532
+     - 0.627
+     - 0.718
+     - 0.806
+     - 0.893
+     - 0.973
+     - 1.052
+     - 1.127
    * - ss_cold
-     - 0.441
-     - 0.521
-     - 0.599
-     - 0.673
-     - 0.747
-     - 0.815
+     - 0.440
+     - 0.519
+     - 0.596
+     - 0.670
+     - 0.744
+     - 0.811
+     - 0.878
+     - 0.941
+   * - ff_hot
+     - 0.654
+     - 0.768
+     - 0.878
+     - 0.984
+     - 1.089
+     - 1.184
+     - 1.279
+     - 1.368
+   * - ss_hot
+     - 0.446
+     - 0.525
+     - 0.601
+     - 0.675
+     - 0.748
+     - 0.816
      - 0.882
      - 0.946
-   * - ff_hot
-     - 0.656
-     - 0.771
-     - 0.882
-     - 0.989
-     - 1.094
-     - 1.191
-     - 1.286
-     - 1.376
-   * - ss_hot
-     - 0.447
-     - 0.526
-     - 0.603
-     - 0.678
-     - 0.751
-     - 0.819
-     - 0.886
-     - 0.950
    * - ss_hot_bcs
-     - 0.644
-     - 0.757
-     - 0.866
-     - 0.971
-     - 1.076
-     - 1.170
-     - 1.264
-     - 1.353
+     - 0.641
+     - 0.753
+     - 0.862
+     - 0.966
+     - 1.070
+     - 1.164
+     - 1.257
+     - 1.345
 
 The steps are nearly equal in frequency, about 0.09 MHz at tt, and the span from code 0 to
 code 7 is 2.10 to 2.14, below the unit ratio of 2.4. The device capacitance of the units that
@@ -150,7 +150,7 @@ was not run at the other corners on these circuits. On the circuits of commit d0
 .. figure:: codechange.png
 
    ``vout`` against its final level across a change from code 0 to code 7 at 80 us, with
-   10 ns edges on the select pins (tt, extracted core, ``make plots``). The peak is 44.1 mV and
+   10 ns edges on the select pins (tt, extracted core, ``make plots``). The peak is 43.9 mV and
    the output is back within 5 mV 0.58 us after the change.
 
 .. figure:: response.png
@@ -158,7 +158,7 @@ was not run at the other corners on these circuits. On the circuits of commit d0
    Response from the 1 kohm source to ``vout`` with a 2 pF load, at the eight codes.
 
 Above its notch, between 5 and 10 MHz, the response rises again, to 48.3 dB below the passband
-near 13 MHz at code 7 and 50.7 dB near 9 MHz at code 0 (tt), and then falls. The section
+near 13 MHz at code 7 and 50.6 dB near 9 MHz at code 0 (tt), and then falls. The section
 Stopband below gives its figures.
 
 Power-up
@@ -186,20 +186,20 @@ doc/crossings.rst ``start`` fell at 2.05 to 2.60 V on those ramps (extracted cor
      - ss_hot
      - ss_hot_bcs
    * - Restart, core held off with the supply up
-     - 3.4
      - 3.6
-     - 3.7
-     - 5.8
-     - 6.1
+     - 3.8
+     - 3.8
+     - 5.9
+     - 6.2
    * - 1 us ramp
-     - 12.2
-     - 16.7
-     - 8.9
-     - 13.7
-     - 13.3
+     - 12.5
+     - 17.3
+     - 9.1
+     - 13.4
+     - 13.4
    * - 50 us ramp
      - 0
-     - 3.3
+     - 3.9
      - 0
      - 0
      - 0
@@ -242,13 +242,13 @@ filter.
 
    Start-up from a 1 us supply ramp at code 4 (tt, extracted core, ``make plots``). ``vout``
    climbs in steps while the bias and the reference come up, and holds within 5 mV of its
-   final level from 11.8 us, while the internal ``start`` signal still keeps the line filters
+   final level from 12.2 us, while the internal ``start`` signal still keeps the line filters
    bypassed until 25.8 us.
 
 Step response
 -------------
 
-A 100 mV input step at code 4 rises with 4.5% of overshoot at tt, as a Butterworth section does,
+A 100 mV input step at code 4 rises with 4.4% of overshoot at tt, as a Butterworth section does,
 and settles without a slow tail. The settle bench takes the time from the step's edge until the
 output stays within 0.1% of its final level, with the solver tightened to reltol = 1e-6 for
 the 160 uV band.
@@ -275,7 +275,7 @@ the 160 uV band.
      - 2.25
      - 1.55
 
-The passband is flat to the same degree. From 10 kHz to 100 kHz the gain moves by 0.003 dB or
+The passband is flat to the same degree. From 10 kHz to 100 kHz the gain moves by 0.004 dB or
 less over the corners.
 
 .. figure:: step.png
@@ -309,8 +309,8 @@ samples at tt. The restart, ramp_1ms and ramp_10ms rows are the power-up cases a
 saturation row is the least margin above vdss of the bias and reference cascodes and of the
 bias core's MP2.
 
-Of the 147 uV of output noise at tt, the gain stage gives 95 uV, R2 69 uV, the reference
-68 uV, the follower 35 uV, R1 32 uV, the output section's resistors 28 uV, the bias 14 uV and
+Of the 151 uV of output noise at tt, the gain stage gives 94 uV, the reference 73 uV, R2
+73 uV, the follower 34 uV, R1 34 uV, the output section's resistors 28 uV, the bias 14 uV and
 the 1 kohm source 6 uV (noise bench, same run). Most of the reference's share is the channel
 noise of the Mn3 copies that make the Mp1 line, which reaches every Mp1 unfiltered. PSRR is the
 stretch goal of the specification, 33.6 to 36.3 dB against 40 dB. The psrr_split bench, which
@@ -329,11 +329,11 @@ Above a few MHz the feedback capacitor C1 hands the input current to the followe
 where only the follower's 0.52 to 0.65 kohm output resistance (model bench) holds it, about
 28 dB below the input. The output section's two poles take that feed-through, and what the
 resistors pass by their own capacitance, down before the pin. From 20 MHz to 100 MHz the
-attenuation at code 4 stays at 50.4 dB or more over the corners, against the 47.5 dB that a
+attenuation at code 4 stays at 50.5 dB or more over the corners, against the 47.5 dB that a
 second-order section cut off at the 1.3 MHz edge gives at 20 MHz. The sign-off's rows read
-48.5 to 52.9 dB at 10 MHz and 53.7 to 57.8 dB at 30 MHz. At codes 0 and 7 the least
-attenuation from 20 MHz to 100 MHz is 53.9 to 57.9 dB and 49.0 to 52.4 dB (codes bench, same
-run), and at the ten crossings of doc/crossings.rst it is 50.1 dB or more at code 4.
+48.5 to 52.7 dB at 10 MHz and 53.8 to 58.0 dB at 30 MHz. At codes 0 and 7 the least
+attenuation from 20 MHz to 100 MHz is 54.0 to 58.1 dB and 49.0 to 52.4 dB (codes bench, same
+run), and at the ten crossings of doc/crossings.rst it is 50.2 dB or more at code 4.
 
 .. list-table:: Attenuation at code 4 against the 10 kHz gain (dB)
    :header-rows: 1
@@ -345,43 +345,43 @@ run), and at the ten crossings of doc/crossings.rst it is 50.1 dB or more at cod
      - 20 to 100 MHz, transistors
      - 20 to 100 MHz, model
    * - tt
-     - 49.4
-     - 55.8
-     - 68.5
-     - 52.2
-     - 52.5
+     - 49.3
+     - 55.9
+     - 68.8
+     - 52.3
+     - 52.6
    * - ss_cold
      - 48.5
-     - 57.4
-     - 70.4
-     - 53.6
-     - 53.9
+     - 57.6
+     - 70.7
+     - 53.7
+     - 54.0
    * - ff_hot
-     - 52.9
-     - 53.9
-     - 66.5
-     - 50.7
-     - 51.1
+     - 52.7
+     - 54.0
+     - 66.8
+     - 50.8
+     - 51.2
    * - ss_hot
      - 49.2
-     - 57.8
-     - 71.2
-     - 54.1
-     - 54.4
+     - 58.0
+     - 71.5
+     - 54.2
+     - 54.5
    * - ss_hot_bcs
-     - 51.4
-     - 53.7
-     - 66.9
-     - 50.4
-     - 50.8
+     - 51.3
+     - 53.8
+     - 67.1
+     - 50.5
+     - 50.9
 
-The model column comes from the model bench of the same run, which reads 0.4 to 0.5 dB more
-than the transistors on the floor and 0.8 to 1.2 dB more at 100 MHz.
+The model column comes from the model bench of the same run, which reads 0.5 dB more than the
+transistors on the floor (0.46 to 0.53 dB) and 0.8 to 1.2 dB more at 100 MHz.
 
 Distortion against level
 ------------------------
 
-The specification holds THD at 200 mVpp, where the sign-off reads -55.5 to -59.0 dBc. The model
+The specification holds THD at 200 mVpp, where the sign-off reads -55.4 to -58.2 dBc. The model
 carries the level up to 400 mVpp at 100 kHz, code 4, at the five corners (``make records``,
 doc/model_records.rst). Up to 250 mVpp every corner stays under -53 dBc. At ss_hot_bcs, the
 corner with the least headroom, the gain stage's transfer bends over from about 150 mV above its
@@ -392,8 +392,8 @@ dBc at 400 mVpp.
 
    THD against input level at 100 kHz, code 4, from the Verilog-A model at the five corners.
 
-At 200 mVpp the model reads 0.3 to 3.2 dB less distortion than the transistors: -56.7, -61.5,
--55.8, -60.6 and -60.2 dBc against -56.1, -58.3, -55.5, -59.0 and -57.5 dBc at tt, ss_cold,
+At 200 mVpp the model reads 0.4 to 2.9 dB less distortion than the transistors: -56.5, -59.8,
+-55.8, -60.0 and -60.0 dBc against -55.7, -56.9, -55.4, -58.2 and -57.5 dBc at tt, ss_cold,
 ff_hot, ss_hot and ss_hot_bcs. Most of the second harmonic comes from the floating resistors,
 whose unit current moves with their common level and mixes with the signal across them, and
 the model holds that mixing from a block fit at 100 kHz.
@@ -410,7 +410,7 @@ for each corner (build/signoff/gursk.sim.model/spec/model/CORNER/gursk_model.spi
 The model holds the two floating resistors as pairs of weak-inversion sides with one current a
 code, their terminal, mid and gate capacitances, the unit current's dependence on the
 resistor's common level, and the common-level conductance that the bias lines add above a
-fitted corner (3.3 to 3.6 MHz over the corners, above the band). It holds the gain stage's
+fitted corner (3.3 to 3.7 MHz over the corners, above the band). It holds the gain stage's
 transfer under a soft top with its inner pole and output resistance, the follower's transfer,
 output conductance and gate capacitance, the top level's capacitors and node loads, the output
 section's two resistors, and ``vref`` as a level behind its output resistance. It gives no noise, draws no
@@ -434,43 +434,43 @@ response, which reads the output section's phase lag as Q, so it is higher than 
      - Q at the pin, model
      - Q at the pin, transistors
    * - tt
+     - 0.888
      - 0.893
-     - 0.897
-     - 0.43
-     - 0.0003
-     - 0.769
-     - 0.767
-   * - ss_cold
-     - 0.744
-     - 0.747
-     - 0.33
-     - 0.0024
+     - 0.49
+     - 0.0004
+     - 0.768
      - 0.765
-     - 0.762
+   * - ss_cold
+     - 0.740
+     - 0.743
+     - 0.39
+     - 0.0026
+     - 0.763
+     - 0.761
    * - ff_hot
+     - 1.082
      - 1.089
-     - 1.095
-     - 0.54
-     - 0.0000
+     - 0.59
+     - 0.0001
+     - 0.777
+     - 0.774
+   * - ss_hot
+     - 0.744
+     - 0.748
+     - 0.47
+     - 0.0001
+     - 0.780
+     - 0.778
+   * - ss_hot_bcs
+     - 1.063
+     - 1.069
+     - 0.60
+     - 0.0005
      - 0.779
      - 0.776
-   * - ss_hot
-     - 0.748
-     - 0.751
-     - 0.43
-     - 0.0000
-     - 0.781
-     - 0.779
-   * - ss_hot_bcs
-     - 1.069
-     - 1.075
-     - 0.54
-     - 0.0001
-     - 0.781
-     - 0.778
 
 The specification holds the model's cutoff within 3% of the transistors' at each corner. The
-model's Q reads 0.3% to 0.4% high, and its attenuation 0.4 to 1.2 dB high from 20 to 100 MHz.
+model's Q reads 0.2% to 0.4% high, and its attenuation 0.5 to 1.2 dB high from 20 to 100 MHz.
 
 Layout
 ------
@@ -489,8 +489,8 @@ capacitors and the output section are not drawn, and stay schematics with estima
      - Size
      - Area
    * - gursk_fres (one resistor, two per filter)
-     - 269.6 um x 25.4 um
-     - 6843 um2
+     - 269.6 um x 28.4 um
+     - 7652 um2
    * - gursk_gain
      - 142.2 um x 23.5 um
      - 3347 um2
@@ -518,8 +518,7 @@ Mismatch
 --------
 
 ``make mismatch`` ran 200 fixed-seed mismatch samples of the ac bench at tt, code 4, on the
-circuits of commit 076151c with the core extracted and the operating-point fallback's 10 ns step
-(doc/mismatch.rst holds the full table). Every sample met the specification's limits.
+circuits of commit 79ef417 with the core extracted (doc/mismatch.rst holds the full table). Every sample met the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -530,19 +529,19 @@ circuits of commit 076151c with the core extracted and the operating-point fallb
      - Worst sample
      - Margin to the limit
    * - Passband gain
-     - 3.999 dB
+     - 3.997 dB
      - 0.022 dB
-     - 3.942 dB
+     - 3.940 dB
      - 0.44 dB
    * - Cutoff
-     - 0.899 MHz
+     - 0.895 MHz
      - 0.020 MHz (2.3%)
-     - 0.836 MHz
-     - 0.14 MHz
+     - 0.833 MHz
+     - 0.13 MHz
    * - Loop pole Q
-     - 0.710
+     - 0.708
      - 0.0019
-     - 0.716
+     - 0.715
      - 0.027
 
 Mismatch spreads the cutoff by 2.3% (one sigma) on top of the corners. A review deck of one
@@ -553,14 +552,12 @@ Crossings
 
 ``make crossings`` ran the short benches and every block bench at ten crossings of process,
 supply, temperature and passives that the five corners do not reach (doc/crossings.rst, on the
-circuits of commit 076151c, with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its
-step limit was cut to 0.5 us). The filter benches there simulate the extracted core, and the
+circuits of commit 79ef417). The filter benches there simulate the extracted core, and the
 block benches, which probe devices by name, the schematic. Every row is met. The cutoff spans
-0.75 to 1.09 MHz, the stopband from 20 MHz to 100 MHz stays at 50.1 dB or more and THD at
--54.0 dBc or less. At fs, 3.0 V, -40 C the resistors' mid node clears Mn3's saturation by
-0.128 V at the 100 mV signal peak (fres block bench, schematic), less than the 0.15 V that the
-design keeps elsewhere. THD at that crossing is -59.7 dBc, and the margin stays on the open
-list.
+0.75 to 1.08 MHz, the stopband from 20 MHz to 100 MHz stays at 50.2 dB or more and THD at
+-53.7 dBc or less. The resistors' mid node clears Mn3's saturation by at least 0.162 V at the
+100 mV signal peak (fres block bench, schematic), at fs, 3.0 V, -40 C, against the 0.15 V that
+the design keeps.
 
 Limits of use
 -------------
@@ -577,7 +574,7 @@ Input level
    Centre ``vin`` on ``vref``. The gain stage's input runs at the level of ``vin``, so an
    offset above ``vref`` takes headroom from the top of the swing one for one, at ss_hot_bcs
    first. Keep the signal at 250 mVpp or less for -53 dBc at every corner (model). The
-   specification's 200 mVpp gives -55.5 to -59.0 dBc.
+   specification's 200 mVpp gives -55.4 to -58.2 dBc.
 
 Source
    The filter is characterised with a 1 kohm source. The source resistance adds to R1
@@ -586,7 +583,7 @@ Source
 Load and sampling
    The response is characterised with a 2 pF load, which is part of the output section's
    last pole. ``vout`` has 8.3 to 9.8 kohm of output impedance at 1 MHz over the corners (pin
-   bench, ``signoff sim``), almost all of it the section's two resistors. A sampling capacitor
+   bench, ``signoff sim``, same circuits), almost all of it the section's two resistors. A sampling capacitor
    of 2 pF that meets the pin 0.5 V away from it pulls the pin by 313 to 332 mV, and the pin is
    back within 122 uV (a 4096th of the step) 0.78 to 1.11 us later. An ADC whose sampler holds
    its last sample draws only the change between samples. One that empties its sampling
@@ -595,7 +592,7 @@ Load and sampling
    gursk, or a track time of at least 1.1 us.
 
 Stopband floor
-   From 20 MHz to 100 MHz the attenuation stays at 50.4 dB or more at code 4 and 49.0 dB or
+   From 20 MHz to 100 MHz the attenuation stays at 50.5 dB or more at code 4 and 49.0 dB or
    more at code 7 (Stopband). Tones there are rejected about as a second-order section cut off
    at the band's 1.3 MHz edge would reject them.
 

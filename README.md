@@ -39,9 +39,9 @@ and carries the long records that are too slow for the transistors.
 
 ## Results
 
-All figures below come from the `signoff run` of the three configurations in signoff/ that
-`.ci/run` made on a clean clone of commit d6c914d (gursk SIGNOFF PASS, with all three planted
-faults caught; gursk_fres and gursk_gain SIGNOFF PASS; make check 853 s on 8 cores). The corners are tt (tt,
+All figures below come from the `signoff run` of the three configurations in signoff/ on
+commit 79ef417 (gursk SIGNOFF PASS in 745 s on 8 cores, with all three planted faults caught;
+gursk_fres and gursk_gain SIGNOFF PASS). The corners are tt (tt,
 3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast
 passives), ss_hot (ss, 3.0 V, 125 C, slow passives) and ss_hot_bcs (ss, 3.0 V, 125 C, fast
 passives).
@@ -55,43 +55,42 @@ scripts/results_table.py from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs | Status |
 |---|---|---|---|---|---|---|---|
-| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.898 | 0.747 | 1.094 | 0.751 | 1.076 | met, extracted core |
+| Cutoff at code 4 | 0.7 to 1.3 MHz | 0.893 | 0.744 | 1.089 | 0.748 | 1.070 | met, extracted core |
 | Passband gain, code 4 | 3.5 to 4.5 dB | 4.00 | 3.90 | 4.16 | 4.13 | 4.14 | met, extracted core |
 | Gain under mismatch, 30 samples at tt | 3.5 to 4.5 dB | 3.97 to 4.03 |  |  |  |  | met, extracted core |
-| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0.001 | 0.004 | 0.001 | met, extracted core |
-| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 147 |  |  |  |  | met, extracted core |
-| THD, 200 mVpp at 100 kHz | -40 dBc at most | -56.1 | -58.3 | -55.5 | -59.0 | -57.5 | met, extracted core |
+| Peaking, code 4 | 1.0 dB at most | 0 | 0 | 0 | 0.003 | 0 | met, extracted core |
+| Output noise, 10 Hz to 10 MHz | 200 uV at most, tt | 151 |  |  |  |  | met, extracted core |
+| THD, 200 mVpp at 100 kHz | -40 dBc at most | -55.7 | -56.9 | -55.4 | -58.2 | -57.5 | met, extracted core |
 | Codes monotonic | 1 | 1 | 1 | 1 | 1 | 1 | met, extracted core |
-| Code span, code 7 over code 0 | 2.0 at least | 2.12 | 2.14 | 2.10 | 2.12 | 2.10 | met, extracted core |
+| Code span, code 7 over code 0 | 2.0 at least | 2.12 | 2.14 | 2.09 | 2.12 | 2.10 | met, extracted core |
 | Supply current, largest code | 400 uA at most, tt | 350 |  |  |  |  | met, extracted core |
 | PSRR at 100 kHz (stretch) | 40 dB at least | 36.2 | 35.3 | 36.3 | 34.1 | 33.6 | missed, gates nothing |
-| 4 MHz rejection from power-up | 15 dB at least | 32.5 | 39.3 | 27.0 | 38.6 | 27.5 | met, extracted core |
-| 4 MHz rejection from power-up, tt | 20 dB at least | 32.5 |  |  |  |  | met, extracted core |
-| Step overshoot, code 7 | 10% at most | 4.8 | 4.7 | 5.1 | 5.3 | 5.1 | met, extracted core |
-| Start-up settling, 1 us and 50 us ramps | 50 us at most | 12.2 | 16.7 | 8.9 | 13.7 | 13.3 | met, extracted core |
-| Model cutoff against transistors | 3% at most | 0.43 | 0.33 | 0.54 | 0.43 | 0.54 | met, model against extracted core |
-| Pole Q of the loop at code 4 (project row) | 0.672 to 0.742 | 0.710 | 0.707 | 0.718 | 0.723 | 0.719 | met, extracted core |
-| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 1.06 |  |  |  |  | met, extracted core |
-| Unit current against the replica, worst code (project row) | 1% at most | 0.29 | 0.76 | 0.15 | 0.04 | 0.04 | met, extracted core |
-| Stopband at 10 MHz (project row) | 34 dB at least | 49.4 | 48.5 | 52.9 | 49.2 | 51.4 | met, extracted core |
-| Stopband at 30 MHz (project row) | 53 dB at least | 55.8 | 57.4 | 53.9 | 57.8 | 53.7 | met, extracted core |
-| Least stopband, 20 to 100 MHz (project row) | 40 dB at least | 52.2 | 53.6 | 50.7 | 54.1 | 50.4 | met, extracted core |
+| 4 MHz rejection from power-up | 15 dB at least | 32.6 | 39.4 | 27.0 | 38.7 | 27.6 | met, extracted core |
+| 4 MHz rejection from power-up, tt | 20 dB at least | 32.6 |  |  |  |  | met, extracted core |
+| Step overshoot, code 7 | 10% at most | 4.7 | 4.6 | 5.0 | 5.2 | 5.0 | met, extracted core |
+| Start-up settling, 1 us and 50 us ramps | 50 us at most | 12.5 | 17.3 | 9.1 | 13.4 | 13.4 | met, extracted core |
+| Model cutoff against transistors | 3% at most | 0.49 | 0.39 | 0.59 | 0.47 | 0.60 | met, model against extracted core |
+| Pole Q of the loop at code 4 (project row) | 0.672 to 0.742 | 0.708 | 0.706 | 0.716 | 0.722 | 0.717 | met, extracted core |
+| Pole Q, worst code against 0.707 (project row) | 10% at most, tt | 1.24 |  |  |  |  | met, extracted core |
+| Unit current against the replica, worst code (project row) | 1% at most | 0.19 | 0.69 | 0.27 | 0.15 | 0.15 | met, extracted core |
+| Stopband at 10 MHz (project row) | 34 dB at least | 49.3 | 48.5 | 52.7 | 49.2 | 51.3 | met, extracted core |
+| Stopband at 30 MHz (project row) | 53 dB at least | 55.9 | 57.6 | 54.0 | 58.0 | 53.8 | met, extracted core |
+| Least stopband, 20 to 100 MHz (project row) | 40 dB at least | 52.3 | 53.7 | 50.8 | 54.2 | 50.5 | met, extracted core |
 | 0.1% settling of a 100 mV step, code 4 (project row) | 3 us at most | 1.85 | 2.23 | 1.54 | 2.25 | 1.55 | met, extracted core |
-| Passband sag, 10 kHz to 100 kHz (project row) | 0.05 dB at most | 0.001 | 0.003 | -0.001 | -0.003 | -0.001 | met, extracted core |
+| Passband sag, 10 kHz to 100 kHz (project row) | 0.05 dB at most | 0.002 | 0.004 | 0.000 | -0.002 | 0.000 | met, extracted core |
 | Follower gain at the signal peak, 125 C, 3.0 V (project row) | 0.99 at least | 0.996 | 0.995 | 0.996 | 0.995 | 0.995 | met, schematic |
-| Restart of a core held off with the supply up (project row) | 50 us at most | 3.4 | 3.6 | 3.7 | 5.8 | 6.1 | met, extracted core |
+| Restart of a core held off with the supply up (project row) | 50 us at most | 3.6 | 3.8 | 3.8 | 5.9 | 6.2 | met, extracted core |
 | Settling after a 1 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | Settling after a 10 ms supply ramp (project row) | 50 us at most | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | Cascode and MP2 saturation margin (project row) | 0.1 V at least | 0.43 | 0.58 | 0.20 | 0.30 | 0.31 | met, extracted core |
-| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.860 to 0.938 |  |  |  |  | met, extracted core |
-| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.707 to 0.713 |  |  |  |  | met, extracted core |
+| Cutoff under mismatch, 30 samples at tt (project row) | 0.7 to 1.3 MHz | 0.855 to 0.933 |  |  |  |  | met, extracted core |
+| Pole Q under mismatch, 30 samples at tt (project row) | 0.672 to 0.742 | 0.705 to 0.712 |  |  |  |  | met, extracted core |
 
 A settling time of 0 means that vout was inside 5 mV of its final level before the ramp ended.
 A negative sag means that the gain at 100 kHz is above the gain at 10 kHz. The pole Q is fitted
 to the loop's response at the follower's output, ahead of the output section's two real poles.
-The ten crossings of doc/crossings.rst (make crossings on the circuits of commit 076151c,
-extracted core, with the 1 ms ramp bench at tt, 3.45 V, 0 C run again after its step limit was
-cut to 0.5 us) meet every row, and the 200 samples
+The ten crossings of doc/crossings.rst (make crossings on the circuits of commit 79ef417,
+extracted core) meet every row, and the 200 samples
 of doc/mismatch.rst (make mismatch, extracted core) meet the gain, cutoff and Q limits. In the
 sign-off runs of commits e8d16a5 (schematic) and cc78d57 (extracted core, the one drawn here)
 the extraction lowered the cutoff by 3.4% to 3.9% and Q by about 1.6%. That comparison was not
@@ -103,7 +102,7 @@ moved by more than 3%.
 model/gursk.va is a behavioural model of the whole filter with the pins of the transistor macro.
 It holds the Sallen-Key built from the two floating resistors, each a pair of weak-inversion
 sides with their terminal, mid and gate capacitances and one current a code, the common-level
-conductance that the bias lines add above a fitted corner (3.3 to 3.6 MHz over the corners,
+conductance that the bias lines add above a fitted corner (3.3 to 3.7 MHz over the corners,
 above the band), the gain stage's transfer with its inner pole, output resistance and soft
 top, the follower's transfer with its output conductance and gate capacitance, the top level's
 capacitors, the output section's two resistors, and vref's level and output resistance. It
@@ -132,8 +131,8 @@ it is a deliberate test bug, and the sign-off must catch each one.
 gursk has no clocked or synthesised logic, so the specification's logic items (logic bench,
 reset test, OpenROAD flow and logic fault) do not apply.
 
-The noise bench splits the 147 uV at tt by block: gain stage 95 uV, R2 69 uV, reference 68 uV,
-follower 35 uV, R1 32 uV, the output section's resistors 28 uV, bias 14 uV and the 1 kohm
+The noise bench splits the 151 uV at tt by block: gain stage 94 uV, reference 73 uV, R2 73 uV,
+follower 34 uV, R1 34 uV, the output section's resistors 28 uV, bias 14 uV and the 1 kohm
 source 6 uV.
 
 The drawn cells are judged on their own as well, each with one row from a port-level bench of
@@ -141,7 +140,7 @@ the extracted cell (same run):
 
 | Cell | Size | DRC, LVS | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|---|---|
-| gursk_fres | 269.6 x 25.4 um, 6843 um2 | clean, match | Resistance at code 4, 10 kHz (kohm) | 11.6 to 18.4 | 14.77 | 14.81 | 15.08 | 15.43 | 15.43 |
+| gursk_fres | 269.6 x 28.4 um, 7652 um2 | clean, match | Resistance at code 4, 10 kHz (kohm) | 11.6 to 18.4 | 14.75 | 14.80 | 15.05 | 15.40 | 15.40 |
 | gursk_gain | 142.2 x 23.5 um, 3347 um2 | clean, match | Stage gain in to out, follower load | 1.504 to 1.685 | 1.603 | 1.588 | 1.626 | 1.628 | 1.628 |
 
 `make rulecheck` found no LU.b or wide-metal spacing violation in either cell (same CI run).
