@@ -60,11 +60,11 @@ gain is 4.0 dB, so a signal of 200 mVpp at the input leaves about 320 mVpp at th
 The Sallen-Key loop ends at the follower's output, node ``vf``, which drives the feedback
 capacitor C1. The pin follows through a ladder of rppd 1 kohm into 16 pF and rppd 7 kohm into
 1 pF, whose two real poles lie near 5.6 and 13 MHz with the 2 pF load. The loop's pole Q,
-fitted at ``vf``, is 0.707 to 0.723 at code 4 over the five corners and within 1.1% of 0.707
+fitted at ``vf``, is 0.706 to 0.722 at code 4 over the five corners and within 1.3% of 0.707
 over the eight codes at tt. C1 equals C2 within 1%, which sets that Q against the device
 capacitance on the two filter nodes and the ladder's load on ``vf``. The loop's slight excess
-Q makes up for the ladder's droop, and at tt the pin is 0.06 dB down at 300 kHz and 0.39 dB
-down at 500 kHz (``make plots``), as a Butterworth section with the same 0.90 MHz cutoff is by
+Q makes up for the ladder's droop, and at tt the pin is 0.06 dB down at 300 kHz and 0.41 dB
+down at 500 kHz (``make plots``), as a Butterworth section with the same 0.89 MHz cutoff is by
 calculation.
 
 Select pins
@@ -327,7 +327,8 @@ Stopband
 
 Above a few MHz the feedback capacitor C1 hands the input current to the follower's output,
 where only the follower's 0.52 to 0.65 kohm output resistance (model bench) holds it, about
-28 dB below the input. The output section's two poles take that feed-through, and what the
+28 dB below the input (27.3 to 28.7 dB at 30 MHz in the sign-off of commit d063471, before
+the section). The output section's two poles take that feed-through, and what the
 resistors pass by their own capacitance, down before the pin. From 20 MHz to 100 MHz the
 attenuation at code 4 stays at 50.5 dB or more over the corners, against the 47.5 dB that a
 second-order section cut off at the 1.3 MHz edge gives at 20 MHz. The sign-off's rows read
@@ -518,7 +519,8 @@ Mismatch
 --------
 
 ``make mismatch`` ran 200 fixed-seed mismatch samples of the ac bench at tt, code 4, on the
-circuits of commit 79ef417 with the core extracted (doc/mismatch.rst holds the full table). Every sample met the specification's limits.
+circuits of commit 79ef417 with the core extracted (doc/mismatch.rst holds the full table).
+Every sample met the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +547,8 @@ circuits of commit 79ef417 with the core extracted (doc/mismatch.rst holds the f
      - 0.027
 
 Mismatch spreads the cutoff by 2.3% (one sigma) on top of the corners. A review deck of one
-resistor read a sigma of 2.4% for the unit current copied from the bias line.
+resistor, with Mn3 at 3u/10u, read a sigma of 2.4% for the unit current copied from the bias
+line.
 
 Crossings
 ---------

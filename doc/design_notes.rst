@@ -108,8 +108,7 @@ Mid node short of its margin at fs, 3.0 V, -40 C
    The wider Mn3 adds 6 pF to vbn (19 against 13 pF at tt, an AC probe of the reference bench
    with both resistors). The reference bench still settles vbn within 1 mV 3.9 us into the ramp
    at ss_cold, against 8.6 us before; vbn now sits 66 mV lower there (0.779 against 0.845 V).
-   Its larger gm adds noise at mid: 152.2 against 147.4 uV at the output at tt (noise bench,
-   schematic). The resistor cell grew from 25.4 to 28.4 um in height.
+   The output noise at tt rose from 147.4 to 152.2 uV (noise bench, schematic). The resistor cell grew from 25.4 to 28.4 um in height.
    In make crossings on the drawn circuits the least margin over the ten crossings is now
    0.162 V, at fs, 3.0 V, -40 C, where THD is -58.6 dBc, and every row is met at every crossing.
 

@@ -369,7 +369,7 @@ the entry names a block bench or a hand run.
      - Slow step for an ADC, cutoff read differently by two benches
      - vbpr is the diode node of branch C, which follows vbn through the band, and the
        follower's current source sits on its diode. Branch C went from 8 to 32 units to hold
-       its own noise, for 14.4 uA. Every bench takes the cutoff against the gain at 10 kHz.
+       its own noise, for about 14 uA (336 to 350 uA at tt, supply bench). Every bench takes the cutoff against the gain at 10 kHz.
      - settle_0p1 and shelf rows; noise row
      - 0.1% in 1.54 to 2.25 us, sag -0.003 to 0.003 dB, noise 146.6 uV at tt (CI run of d6c914d); met
    * - AF
@@ -408,7 +408,7 @@ the entry names a block bench or a hand run.
      - C1 equals C2 within 1%, and the q rows fit the loop's response at the follower's
        output, ahead of the section's real poles.
      - q, q_codes and q_mismatch rows
-     - Loop Q 0.707 to 0.723, 0.707 to 0.713 under mismatch; the pin is 0.39 dB down at 500 kHz (make plots, tt), as a Butterworth at the same cutoff is by calculation
+     - Loop Q 0.706 to 0.722, 0.705 to 0.712 under mismatch (signoff run of 79ef417); the pin is 0.41 dB down at 500 kHz (make plots, tt, same circuits), as a Butterworth at the same cutoff is by calculation
    * - AJ
      - In the same review, a model that ended at the follower read the cutoff about 5% above
        the pin's at every corner.

@@ -8,8 +8,8 @@
 * 0.6 uA) for the lowest source-gate drop, which keeps mid clear of Mn3 at
 * -40 C. Mn3 (XN) at w 6u l 10u runs in moderate inversion. Its width sets
 * its saturation voltage, 0.14 V at fs, 3.0 V, -40 C, which leaves mid 0.16 V
-* clear with the 100 mV peak there. Its length keeps gds, the ladder loss and
-* the imbalance under 1%.
+* clear with the 100 mV peak there. Its 10 um length keeps its gds low, so the
+* ladder loss and the imbalance stay under 1% at the ten crossings.
 * Units 1 to 5 of each side are always on. Unit 6 is group 0, units 7 and 8
 * group 1, units 9 to 12 group 2.
 
